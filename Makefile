@@ -1,0 +1,92 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.ONESHELL:
+.NOTPARALLEL:
+
+CONFIG := signoff/integrator.toml
+SIGNOFF_FILES := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_FILES))
+LOG_DIR := build/logs
+
+# signoff sim names its folder after the configuration's name key, which
+# defaults to the file name. A name key in integrator.toml moves this path.
+SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
+
+.PHONY: sim check signoff build test clean
+
+# MAIN JOB
+sim:
+	@status=0
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 || status=$$?
+	if [ ! -f $(SINE_RUN)/sine.dat ]; then
+	  echo "make sim: $(SINE_RUN)/sine.dat was not written" >&2
+	  exit 1
+	fi
+	$(PYTHON) benches/post/plot_sine.py --file $(SINE_RUN)/sine.dat --out doc/sine_tt.png
+	exit $$status
+
+# OWN TESTS
+check:
+	@status=0
+	$(PYTHON) -m pytest -q tests || status=$$?
+	if [ $$status -eq 5 ]; then
+	  echo "make check: pytest collected no tests" >&2
+	fi
+	exit $$status
+
+# SIGN-OFF
+signoff:
+	@if [ -z "$(CONFIGS)" ]; then
+	  echo "make signoff: no configuration in signoff/" >&2
+	  exit 1
+	fi
+	mkdir -p $(LOG_DIR)
+	failed=""
+
+	for config in $(CONFIGS); do
+	  name=$$(basename $$config .toml)
+	  echo "$(SIGNOFF) run $$config"
+	  status=0
+	  $(SIGNOFF) run $$config 2>&1 | tee $(LOG_DIR)/$$name.log || status=$$?
+	  verdict=$$(tail -n 1 $(LOG_DIR)/$$name.log)
+	  case "$$verdict" in
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+	    *) status=1 ;;
+	  esac
+	  if [ $$status -ne 0 ]; then
+	    failed="$$failed $$name"
+	  fi
+	done
+
+	echo
+	if [ -f signoff/pending ]; then
+	  echo "signoff/pending:"
+	  cat signoff/pending
+	else
+	  echo "make signoff: signoff/pending is missing" >&2
+	  failed="$$failed pending"
+	fi
+
+	if [ -n "$$failed" ]; then
+	  echo "make signoff: failed:$$failed" >&2
+	  exit 1
+	fi
+
+# BUILD
+build:
+	@if [ -z "$(SIGNOFF_FILES)" ]; then
+	  echo "make build: no configuration in signoff/" >&2
+	  exit 1
+	fi
+	for file in $(SIGNOFF_FILES); do
+	  echo "$$file"
+	  $(SIGNOFF) validate $$file
+	done
+
+test: build check signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+VECTORS = ("vdrv1", "vload1", "idrv1", "iload1", "vdrv2", "vload2", "idrv2", "iload2")
+
+
+def fail(message):
+    sys.exit(f"loopgain: {message}")
+
+
+def read_loop(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        fail(f"{path} is empty")
+
+    # HEADER
+    # With wr_singlescale and wr_vecnames, wrdata writes the frequency once and then the
+    # real and imaginary parts of every complex vector under its name repeated.
+    header = lines[0]
+    names = header[1::2]
+    if (header[0] != "frequency" or len(header) != 1 + 2 * len(VECTORS)
+            or header[2::2] != names or sorted(names) != sorted(VECTORS)):
+        fail(f"{path}: header must be frequency and the complex vectors {' '.join(VECTORS)}")
+
+    # ROWS
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            fail(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            fail(f"{path} line {number}: not a number")
+        if not np.all(np.isfinite(row)):
+            fail(f"{path} line {number}: value not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two frequencies")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        fail(f"{path}: frequency must be positive and increasing")
+    vectors = {name: data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i, name in enumerate(names)}
+    return frequency, vectors
+
+
+def unit_responses(vectors, path):
+    # Both runs are solved together for the response to a unit voltage and a unit current
+    # injection, so a run whose other source was left on is still measured correctly.
+    v = vectors
+    excitation = np.array([[v["vload1"] - v["vdrv1"], v["vload2"] - v["vdrv2"]],
+                           [v["iload1"] - v["idrv1"], v["iload2"] - v["idrv2"]]])
+    response = np.array([[v["vload1"], v["vload2"]],
+                         [v["idrv1"], v["idrv2"]]])
+    excitation = np.moveaxis(excitation, -1, 0)
+    response = np.moveaxis(response, -1, 0)
+    determinant = np.linalg.det(excitation)
+    scale = np.maximum(abs(excitation[:, 0, 0] * excitation[:, 1, 1]),
+                       abs(excitation[:, 0, 1] * excitation[:, 1, 0]))
+    if np.any(~(abs(determinant) > 1e-6 * scale)):
+        fail(f"{path}: the two runs do not inject independently (p and n in phase, or one run repeated)")
+    return response @ np.linalg.inv(excitation)
+
+
+def tian_gain(unit):
+    # Load voltage and driver current per unit voltage (d, b) and per unit current (c, a)
+    d, c = unit[:, 0, 0], unit[:, 0, 1]
+    b, a = unit[:, 1, 0], unit[:, 1, 1]
+    cross = a * d - b * c
+    return (d - a + 2 * cross) / (1 + a - d - 2 * cross)
+
+
+def voltage_gain(unit):
+    return 1 / unit[:, 0, 0] - 1
+
+
+def current_gain(unit):
+    a = unit[:, 1, 1]
+    return -a / (1 + a)
+
+
+def crossings(frequency, gain):
+    # Phase starts in (-270, 90] degrees, so a loop that is positive feedback at low
+    # frequency starts near -180 and its margin comes out negative.
+    phase = np.unwrap(np.angle(gain))
+    if phase[0] > np.pi / 2:
+        phase -= 2 * np.pi
+    phase = np.degrees(phase)
+    level = 20 * np.log10(abs(gain))
+    result = []
+    for k in np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]:
+        fraction = level[k] / (level[k] - level[k + 1])
+        log_frequency = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
+        margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        result.append((margin, 10 ** log_frequency))
+    return result
+
+
+def measure(label, path):
+    frequency, vectors = read_loop(path)
+    unit = unit_responses(vectors, path)
+    gain = tian_gain(unit)
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        fail(f"{path}: loop gain not finite")
+
+    # A probe turned round still gives the same T, because the formula is symmetric in the
+    # two directions, but the voltage-run ratio falls below one, so it is refused here.
+    if abs(gain[0]) > 1 and abs(voltage_gain(unit)[0]) < 1:
+        fail(f"{path}: probe turned round (driver and load terminals swapped)")
+
+    found = crossings(frequency, gain)
+    if not found:
+        fail(f"{label}: |T| never crosses 0 dB between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    margin, xover = min(found)
+    return margin, xover, 20 * np.log10(abs(gain[0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop gain and phase margin from Tian probe files.")
+    parser.add_argument("loops", nargs="+", metavar="LABEL=FILE",
+                        help="loop file of one operating point; a relative FILE is taken in $SIGNOFF_DIR")
+    parser.add_argument("--gain", default="", metavar="LABELS",
+                        help="comma list of labels whose low-frequency gain is printed as gain_db")
+    args = parser.parse_args(argv)
+
+    # ARGUMENTS
+    loops = {}
+    for item in args.loops:
+        label, separator, path = item.partition("=")
+        if not separator or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", label) or not path:
+            fail(f"argument {item!r} is not LABEL=FILE")
+        if label in loops:
+            fail(f"label {label} given twice")
+        loops[label] = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
+    gain_labels = [label for label in args.gain.split(",") if label]
+    for label in gain_labels:
+        if label not in loops:
+            fail(f"--gain label {label} has no file")
+
+    # FIGURES
+    results = {label: measure(label, path) for label, path in loops.items()}
+    for label, (margin, xover, gain_db) in results.items():
+        print(f"pm_{label}_deg = {margin:.6g}")
+        print(f"xover_{label}_mhz = {xover / 1e6:.6g}")
+        print(f"gain_{label}_db = {gain_db:.6g}")
+    margin, xover, _ = min(results.values())
+    print(f"pm_deg = {margin:.6g}")
+    print(f"xover_mhz = {xover / 1e6:.6g}")
+    if gain_labels:
+        print(f"gain_db = {min(results[label][2] for label in gain_labels):.6g}")
+
+
+if __name__ == "__main__":
+    main()

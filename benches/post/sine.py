@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "outp", "outn", "vref", "vind")
+
+
+def fail(message):
+    sys.exit(f"sine: {message}")
+
+
+def default_file():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(folder, "sine.dat") if folder else None
+
+
+def read_record(path):
+    if not path:
+        fail("no --file given and SIGNOFF_DIR is not set")
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        fail(f"{path} is empty")
+
+    # HEADER
+    # wrdata with wr_singlescale and wr_vecnames writes one name line, time first
+    header = lines[0]
+    if header[0] != "time" or sorted(header[1:]) != sorted(COLUMNS[1:]):
+        fail(f"{path}: header must be time followed by {' '.join(COLUMNS[1:])}, found {' '.join(header)}")
+
+    # ROWS
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            fail(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            fail(f"{path} line {number}: not a number")
+        if not np.all(np.isfinite(row)):
+            fail(f"{path} line {number}: value not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def window(record, frequency, periods):
+    time = record["time"]
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if not step > 0 or np.max(abs(np.diff(time) - step)) > 0.01 * step:
+        fail("time step is not uniform (linearize the transient before wrdata)")
+    points = 1 / (frequency * step)
+    if points < 50:
+        fail(f"{points:.1f} points per period, at least 50 needed")
+    start = time[-1] - periods / frequency
+    if start < time[0] - 0.01 * step:
+        fail(f"record holds {(time[-1] - time[0]) * frequency:.2f} periods, {periods} needed")
+
+    # The window starts exactly N periods before the end, on an interpolated sample when
+    # the step does not divide the period.
+    start = max(start, time[0])
+    inside = time > start
+    result = {"time": np.concatenate(([start], time[inside]))}
+    for name in COLUMNS[1:]:
+        first = np.interp(start, time, record[name])
+        result[name] = np.concatenate(([first], record[name][inside]))
+    return result, points
+
+
+def harmonic(time, signal, frequency, k):
+    # complex amplitude at k times the fundamental, DC for k = 0
+    duration = time[-1] - time[0]
+    value = np.trapezoid(signal * np.exp(-2j * np.pi * k * frequency * time), time) / duration
+    return value if k == 0 else 2 * value
+
+
+def wrap(degrees):
+    return -((180 - degrees) % 360 - 180)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the integrator sine transient.")
+    parser.add_argument("--file", default=default_file(), help="wrdata file (default $SIGNOFF_DIR/sine.dat)")
+    parser.add_argument("--freq", type=float, default=1e6, help="input frequency in Hz")
+    parser.add_argument("--periods", type=int, default=2, help="whole periods at the end of the record to judge")
+    parser.add_argument("--target-vpp", type=float, default=1.0, help="intended differential output in Vpp")
+    parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted in the THD")
+    args = parser.parse_args(argv)
+    if args.freq <= 0 or args.periods < 1 or args.target_vpp <= 0 or args.harmonics < 2:
+        fail("--freq and --target-vpp must be positive, --periods at least 1, --harmonics at least 2")
+
+    record = read_record(args.file)
+    part, points = window(record, args.freq, args.periods)
+    if 2 * args.harmonics >= points:
+        fail(f"harmonic {args.harmonics} is not below half the sample rate")
+    time = part["time"]
+
+    differential = part["outp"] - part["outn"]
+    common = (part["outp"] + part["outn"]) / 2
+    spectrum = {k: harmonic(time, differential, args.freq, k) for k in range(args.harmonics + 1)}
+    fundamental = spectrum[1]
+    drive = harmonic(time, part["vind"], args.freq, 1)
+    if abs(fundamental) == 0 or abs(drive) == 0:
+        fail(f"no fundamental at {args.freq:g} Hz in outp - outn or vind")
+
+    # THD
+    # The floor keeps the figure finite for a record with no distortion at all.
+    distortion = np.sqrt(sum(abs(spectrum[k]) ** 2 for k in range(2, args.harmonics + 1)))
+    thd = 20 * np.log10(max(distortion / abs(fundamental), 1e-15))
+
+    # FIGURES
+    out_vpp = 2 * abs(fundamental)
+    figures = {
+        "cm_error_mv": 1e3 * np.max(abs(common - part["vref"])),
+        "thd_dbc": thd,
+        "phase_error_deg": wrap(np.degrees(np.angle(fundamental) - np.angle(drive)) - 90),
+        "out_vpp": out_vpp,
+        "amp_error_pct": 100 * (out_vpp - args.target_vpp) / args.target_vpp,
+        "dm_mean_mv": 1e3 * harmonic(time, differential, args.freq, 0).real,
+        "cm_2f_mv": 1e3 * abs(harmonic(time, common, args.freq, 2)),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+Integrator sine: 1 MHz cosine, 1.0 Vpp differential out
+.include cells/integrator.sp
+.include benches/lib/fixture.sp
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCES
+vdd     vdd    0      {vdd}
+vcmr    vrs    0      0.6
+rcmr    vrs    vcmref 100
+xiref   vdd    iref   iref_mirror
+vtarget target 0      0
+
+* INPUT
+* The cosine is zero at the operating point and switched on at t = 0 with a
+* 1 ns edge. Its amplitude and phase are set from an AC run at 1 MHz.
+vamp    amp    0      0.25
+vphase  phase  0      0
+vsigac  sigac  0      dc 0 ac 1
+bsig    sig    sigac  v = v(amp)*cos(2*pi*1e6*time + v(phase))*min(time/1n, 1)
+xdrive  outp   outn   inp    inn    sig    target source_drive
+
+xdut    vdd    0      inp    inn    outp   outn   vcmref iref integrator
+xload   outp   outn   vrs    0      next_stage
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(xdrive.inps) v(xdrive.inns) v(xdrive.servo) v(vrs) v(iref) v(sigac) v(xdut.xcore.xota.cs)
+
+* OPERATING POINT
+op
+let servo_t0_mv = v(xdrive.servo)*1000
+let tail_vds_v = v(vdd) - v(xdut.xcore.xota.cs)
+let tail_vdsat_v = @m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail_margin_v = tail_vds_v - tail_vdsat_v
+let iref_headroom_v = v(vdd) - v(iref)
+print servo_t0_mv tail_vds_v tail_vdsat_v tail_margin_v iref_headroom_v
+
+* AMPLITUDE AND PHASE
+* The output must start at its zero crossing, so the source phase is 90
+* degrees less the integrator's phase.
+ac lin 1 1meg 1meg
+let gain = (v(outp) - v(outn))/v(sigac)
+let amp_in_v = 0.5/mag(gain)
+let phase_in = pi/2 - ph(gain)
+print amp_in_v
+alter vamp dc = $&amp_in_v
+alter vphase dc = $&phase_in
+
+* TRANSIENT
+* The lossy integrator's own pole (DC gain about 55 into the next stage)
+* decays with about 5 us, so the last two of twelve periods are measured.
+tran 1n 12u 0 1n
+linearize v(outp) v(outn) v(vrs) v(xdrive.inps) v(xdrive.inns)
+let outp = v(outp)
+let outn = v(outn)
+let vref = v(vrs)
+let vind = v(xdrive.inps) - v(xdrive.inns)
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat outp outn vref vind
+.endc
+.end

@@ -1,0 +1,45 @@
+Integrator start-up: supply ramp 0 to VDD in 1 us, iref from the ramped supply
+.include cells/integrator.sp
+.include benches/lib/fixture.sp
+
+.param vdd=1.8
+
+vdd     vdd    0      pwl(0 0 1u {vdd})
+vcmr    vrs    0      0.6
+rcmr    vrs    vcmref 100
+xiref   vdd    iref   iref_mirror
+vtarget target 0      0
+vsig    sig    0      0
+xdrive  outp   outn   inp    inn    sig    target source_drive
+
+xdut    vdd    0      inp    inn    outp   outn   vcmref iref integrator
+xload   outp   outn   vrs    0      next_stage
+
+* At VDD = 0 the servo's DC level is undefined, so it starts from zero.
+.ic v(xdrive.servo)=0
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(vrs) i(vdd) v(xdut.xcore.xota.cs)
+tran 2n 20u 0 2n
+
+* SETTLING
+* The last time the common-mode error crosses 5 mV, counted from the start
+* of the ramp. No figure is printed where it is still out of the band at the end.
+let cm_err = abs((v(outp) + v(outn))/2 - v(vrs))
+let final = cm_err[length(cm_err) - 1]
+if final < 0.005
+  meas tran settle_s when cm_err=0.005 cross=last
+  let settle_us = settle_s*1e6
+  print settle_us
+else
+  echo "startup: output common mode still out of the 5 mV band at 20 us"
+end
+
+* SETTLED SUPPLY CURRENT AND TAIL
+meas tran idd_a avg i(vdd) from=15u to=20u
+let idd_ma = -idd_a*1000
+let tail_vds_v = v(vdd)[length(cm_err) - 1] - v(xdut.xcore.xota.cs)[length(cm_err) - 1]
+print idd_ma tail_vds_v
+.endc
+.end

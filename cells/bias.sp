@@ -1,0 +1,41 @@
+* Cascode current-mirror bias generator
+.subckt bias vdd vss iref vbp vbpc vbnc vbn vmc
+
+* INPUT LEG
+* iref enters a single NMOS diode stacked on a resistor, so the pin sits at
+* Vgs + 0.2 V (about 1.0 V at ss_cold) and a source on VDD keeps its headroom.
+xmnb    iref  iref  nb    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrb     nb    vss   vss   sky130_fd_pr__res_high_po w=1 l=60    ; 0.2 V sets the folding-node level
+xrfc    iref  vbnc  vss   sky130_fd_pr__res_high_po w=1 l=30    ; line filter, no DC current
+
+* DEGENERATED COPIES OF IREF
+* Same Vgs and resistor as the input leg, so each carries iref without a
+* feedback loop and the generator needs no start-up circuit.
+xmnx    vbp   vbnc  nx    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrx     nx    vss   vss   sky130_fd_pr__res_high_po w=1 l=60
+xmny    vbpc  vbnc  ny    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xry     ny    vss   vss   sky130_fd_pr__res_high_po w=1 l=60
+
+* PMOS REFERENCE, WIDE SWING
+xmp0    p0    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmpc0   vbp   vbpc  p0    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS CASCODE GATE
+* 0.25 V across the resistor is the Vsd left to every PMOS source.
+xrp     vdd   p1    vss   sky130_fd_pr__res_high_po w=1 l=75
+xmpb    vbpc  vbpc  p1    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS SINK GATE, WIDE SWING
+xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po w=1 l=30    ; line filter, no DC current
+
+* MC GATE REPLICA
+* A stage-2 replica at a tenth of its current gives the level of cmg, and a
+* diode of Mc's size below it sets vmc, so Mc's Vsg tracks over corners.
+xmpr2   h     h     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmprc   vmc   vmc   h     h    sky130_fd_pr__pfet_01v8_lvt l=0.5 w=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xmnv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08
+.ends bias

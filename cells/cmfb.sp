@@ -1,0 +1,58 @@
+* Two-stage DDA common-mode feedback
+.subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbnc vbn vmc
+
+* LEVEL SHIFTERS
+* Three identical 0.15 V shifters. The reference shifter's current is fed in
+* by a PMOS source, so vcmref draws no DC current through its source impedance.
+xrshp   outp    outps   vss  sky130_fd_pr__res_high_po w=1 l=91
+xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrshn   outn    outns   vss  sky130_fd_pr__res_high_po w=1 l=91
+xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po w=1 l=91
+xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfeed  vcmref  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+* DDA PAIR A, OUTP AGAINST REFERENCE
+* Split tails with a resistor between the sources: no DC drop at balance,
+* and a linear range of about +/-0.4 V at the gates.
+xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xrdega  sa1     sa2     vss  sky130_fd_pr__res_high_po w=1 l=183
+xma1    fa      outps   sa1  sa1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xma2    fb      refs    sa2  sa2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* DDA PAIR B, OUTN AGAINST REFERENCE
+xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xrdegb  sb1     sb2     vss  sky130_fd_pr__res_high_po w=1 l=183
+xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* STAGE-1 SINKS AND CASCODES
+* The sinks hold the matching area: 1 nA here is 40 uV of common-mode error.
+xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* STAGE-1 MIRROR
+* Small and degenerated, so its pole stays well above the crossover.
+xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po w=1 l=122
+xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po w=1 l=122
+xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* COMPENSATION
+* Cc at the outputs and Mc at the stage-2 gate end, so Mc's channel stays at
+* the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
+* cmb: the top joins the two, and a loop-gain break between them then cuts the
+* Cc path as well, which on the cmb side closes a local loop through stage 1.
+xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
+
+* STAGE 2
+* Correction sources into the folding nodes, 25 uA each.
+xm2p    foldp   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xm2n    foldn   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+.ends cmfb

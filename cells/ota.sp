@@ -1,0 +1,27 @@
+* Folded-cascode OTA
+.subckt ota vdd vss vip vin outp outn foldp foldn vbp vbpc vbnc vbn
+
+* TAIL
+* Not cascoded: at ss_cold only about 0.24 V is left above the pair's source.
+xmtail  cs    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.88
+
+* INPUT PAIR
+* The n-well sits at the common source, which saves the 70 mV of body effect.
+xminp   foldp vip   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+
+* FOLDING SINKS
+* 250 uA each: 125 from the pair, 25 of correction, 100 for the cascode.
+xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+
+* NMOS CASCODES
+xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmcasnn outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8 l=0.5 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* PMOS CASCODES AND SOURCES
+xmcaspp outp  vbpc  srcp  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xmcaspn outn  vbpc  srcn  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xmsrcp  srcp  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xmsrcn  srcn  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+.ends ota

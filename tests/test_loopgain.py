@@ -1,0 +1,267 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "post" / "loopgain.py"
+CASES = ROOT / "tests" / "cases"
+PROBE = ROOT / "benches" / "lib" / "tian_probe.sp"
+
+specification = importlib.util.spec_from_file_location("loopgain", SCRIPT)
+loopgain = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(loopgain)
+
+# ANALYTIC LOOPS
+# Values of the .param lines in tests/cases/loop_single.sp and loop_diff.sp
+SINGLE = dict(a0=1000, r1=1e3, c1=159.155e-9, rs=1e3, conductance=1 / 1e3, cl=318.31e-12)
+DIFFERENTIAL = dict(SINGLE, conductance=1 / 2e3 + 2 / 2e3)
+
+
+def analytic_gain(frequency, a0, r1, c1, rs, conductance, cl):
+    s = 2j * np.pi * frequency
+    load = 1 / (conductance + s * cl)
+    return a0 / (1 + s * r1 * c1) * load / (rs + load)
+
+
+def analytic(**values):
+    # margin, crossover and DC gain of the two-pole loop, |T| falling through one once
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(analytic_gain(middle, **values)) > 1 else (low, middle)
+    margin = 180 + np.degrees(np.angle(analytic_gain(low, **values)))
+    return margin, low, 20 * np.log10(abs(analytic_gain(0.0, **values)))
+
+
+# SIMULATION
+@pytest.fixture(scope="module")
+def simulate(tmp_path_factory):
+    done = {}
+
+    def run(case, params=None, edits=()):
+        key = (case, tuple(sorted((params or {}).items())), tuple(edits))
+        if key in done:
+            return done[key]
+        folder = tmp_path_factory.mktemp(case)
+        text = (CASES / f"loop_{case}.sp").read_text().replace("../../benches/lib/tian_probe.sp", str(PROBE))
+        for name, value in (params or {}).items():
+            text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+            assert count == 1
+        for old, new in edits:
+            assert old in text
+            text = text.replace(old, new)
+        (folder / "deck.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        done[key] = folder / f"loop_{case}.dat"
+        return done[key]
+
+    return run
+
+
+def figures(capsys, *argv):
+    loopgain.main([str(item) for item in argv])
+    output = capsys.readouterr().out
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def refused(*argv):
+    with pytest.raises(SystemExit) as caught:
+        loopgain.main([str(item) for item in argv])
+    assert caught.value.code not in (0, None)
+    return str(caught.value.code)
+
+
+# KNOWN LOOPS
+def test_single_break_matches_analytic(simulate, capsys):
+    margin, xover, gain = analytic(**SINGLE)
+    result = figures(capsys, f"cm={simulate('single')}", "--gain", "cm")
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["pm_cm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["gain_db"] == pytest.approx(gain, abs=0.1)
+    assert result["gain_cm_db"] == pytest.approx(gain, abs=0.1)
+    assert result["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
+
+
+def test_single_break_needs_both_injections(simulate):
+    # At this break neither injection alone gives T, so the case can tell a wrong formula
+    margin = analytic(**SINGLE)[0]
+    frequency, vectors = loopgain.read_loop(simulate("single"))
+    unit = loopgain.unit_responses(vectors, "single")
+    assert min(loopgain.crossings(frequency, loopgain.tian_gain(unit)))[0] == pytest.approx(margin, abs=0.5)
+    # Voltage injection alone never crosses 0 dB here, and current injection alone is 5 degrees high
+    assert loopgain.crossings(frequency, loopgain.voltage_gain(unit)) == []
+    assert min(loopgain.crossings(frequency, loopgain.current_gain(unit)))[0] > margin + 3
+
+
+def test_double_gain_is_6db_higher(simulate, capsys):
+    base = figures(capsys, f"cm={simulate('single')}", "--gain", "cm")
+    double = figures(capsys, f"cm={simulate('single', {'a0': 2000})}", "--gain", "cm")
+    margin, xover, _ = analytic(**dict(SINGLE, a0=2000))
+    assert double["gain_db"] - base["gain_db"] == pytest.approx(20 * np.log10(2), abs=0.1)
+    assert double["xover_mhz"] > 1.2 * base["xover_mhz"]
+    assert double["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
+    assert double["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_differential_break_matches_analytic(simulate, capsys):
+    margin, xover, gain = analytic(**DIFFERENTIAL)
+    result = figures(capsys, f"dm={simulate('diff')}", "--gain", "dm")
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["gain_db"] == pytest.approx(gain, abs=0.1)
+    assert result["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
+
+
+def test_differential_break_in_phase_is_refused(simulate):
+    path = simulate("diff", edits=[("[acphase] = 180", "[acphase] = 0")])
+    assert "independently" in refused(f"dm={path}")
+
+
+# WRONG PROBES AND LOOPS
+def test_turned_round_probe_is_refused(simulate):
+    path = simulate("single", edits=[("xtian x y tian_probe", "xtian y x tian_probe")])
+    assert "turned round" in refused(f"cm={path}")
+
+
+def test_positive_feedback_gives_negative_margin(simulate, capsys):
+    # The same loop with the sign of a0 flipped: its margin is the healthy one less 180
+    result = figures(capsys, f"cm={simulate('single', {'a0': -1000})}")
+    assert result["pm_deg"] == pytest.approx(analytic(**SINGLE)[0] - 180, abs=0.5)
+    assert result["pm_deg"] < 0
+
+
+@pytest.mark.parametrize("order", [("bal", "peak"), ("peak", "bal")])
+def test_worst_margin_and_lowest_gain_in_both_orders(simulate, capsys, order):
+    # The peak label has the worse margin but the higher gain
+    values = {"bal": dict(SINGLE), "peak": dict(SINGLE, a0=2000, cl=4 * 318.31e-12)}
+    files = {"bal": simulate("single"), "peak": simulate("single", {"a0": 2000, "cl": "1273.24p"})}
+    expected = {label: analytic(**values[label]) for label in order}
+    result = figures(capsys, *[f"{label}={files[label]}" for label in order], "--gain", ",".join(order))
+    for label in order:
+        assert result[f"pm_{label}_deg"] == pytest.approx(expected[label][0], abs=0.5)
+        assert result[f"xover_{label}_mhz"] == pytest.approx(expected[label][1] / 1e6, rel=0.01)
+        assert result[f"gain_{label}_db"] == pytest.approx(expected[label][2], abs=0.1)
+    assert expected["peak"][0] < expected["bal"][0] - 10
+    assert result["pm_deg"] == pytest.approx(expected["peak"][0], abs=0.5)
+    assert result["xover_mhz"] == pytest.approx(expected["peak"][1] / 1e6, rel=0.01)
+    assert result["gain_db"] == pytest.approx(expected["bal"][2], abs=0.1)
+
+
+# SEVERAL CROSSINGS
+def rational(frequency, a0, poles, zero_pair, zeros=()):
+    # T and its phase, the latter summed from factors that are continuous in frequency
+    s = 2j * np.pi * frequency
+    gain, phase = a0 + 0j, 0.0
+    for pole in poles:
+        gain, phase = gain / (1 + s / (2 * np.pi * pole)), phase - np.angle(1 + s / (2 * np.pi * pole))
+    for zero in zeros:
+        gain, phase = gain * (1 + s / (2 * np.pi * zero)), phase + np.angle(1 + s / (2 * np.pi * zero))
+    omega, quality = 2 * np.pi * zero_pair[0], zero_pair[1]
+    pair = 1 + s / (quality * omega) + (s / omega) ** 2
+    return gain * pair, np.degrees(phase + np.arctan2(pair.imag, pair.real))
+
+
+def rational_crossings(**values):
+    grid = np.logspace(0, 10, 20001)
+    level = 20 * np.log10(abs(rational(grid, **values)[0]))
+    result = []
+    for k in np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]:
+        low, high, rising = grid[k], grid[k + 1], level[k] <= 0
+        for _ in range(100):
+            middle = np.sqrt(low * high)
+            low, high = (middle, high) if (abs(rational(middle, **values)[0]) > 1) != rising else (low, middle)
+        result.append((180 + rational(low, **values)[1], low))
+    return result
+
+
+def write_loop(path, frequency, gain, source=1e3, load=1e3):
+    # Runs of a unilateral break: the driver is -A v(load) behind source, the load is a resistor
+    forward = gain * (source + load) / load
+    vload1 = 1 / (1 + forward + source / load)
+    vload2 = 1 / (1 / load + (1 + forward) / source)
+    vectors = {"vdrv1": vload1 - 1, "vload1": vload1, "idrv1": vload1 / load, "iload1": vload1 / load,
+               "vdrv2": vload2, "vload2": vload2, "idrv2": vload2 / load - 1, "iload2": vload2 / load}
+    header = " frequency" + "".join(f" {name} {name}" for name in vectors)
+    rows = [f"{value: .8e}" + "".join(f" {vector[i].real: .8e} {vector[i].imag: .8e}" for vector in vectors.values())
+            for i, value in enumerate(frequency)]
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("values, worst", [
+    (dict(a0=1e3, poles=[1e3, 30e6, 30e6, 30e6], zero_pair=(3e6, 0.5)), 2),
+    (dict(a0=1e3, poles=[1e3, 0.8e6, 100e6, 100e6, 100e6], zero_pair=(3e6, 0.5), zeros=[3e6]), 0),
+], ids=["worst last", "worst first"])
+def test_worst_of_several_crossings(tmp_path, capsys, values, worst):
+    expected = rational_crossings(**values)
+    assert len(expected) == 3 and min(expected) == expected[worst]
+    assert sorted(margin for margin, _ in expected)[1] > expected[worst][0] + 10
+    frequency = np.logspace(0, 10, 401)
+    path = write_loop(tmp_path / "loop.dat", frequency, rational(frequency, **values)[0])
+    result = figures(capsys, f"cm={path}")
+    assert result["pm_cm_deg"] == pytest.approx(expected[worst][0], abs=0.5)
+    assert result["xover_cm_mhz"] == pytest.approx(expected[worst][1] / 1e6, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(expected[worst][0], abs=0.5)
+
+
+# REFUSED INPUT
+def test_missing_file(tmp_path):
+    assert "cannot read" in refused(f"cm={tmp_path / 'absent.dat'}")
+
+
+def edited(simulate, tmp_path, change):
+    lines = simulate("single").read_text().splitlines()
+    path = tmp_path / "loop.dat"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def replace_field(line, index, value):
+    fields = line.split()
+    fields[index] = value
+    return " ".join(fields)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [],
+    lambda lines: [lines[0].replace("vload2", "vout2")] + lines[1:],
+    lambda lines: [lines[0].replace("frequency", "time")] + lines[1:],
+    lambda lines: lines[:1],
+    lambda lines: lines[:50] + [replace_field(lines[50], 3, "abc")] + lines[51:],
+    lambda lines: lines[:50] + [replace_field(lines[50], 3, "nan")] + lines[51:],
+    lambda lines: lines[:50] + [" ".join(lines[50].split()[:-1])] + lines[51:],
+    lambda lines: lines[:1] + lines[1:][::-1],
+], ids=["empty", "renamed", "time", "no rows", "text", "nan", "short row", "reversed"])
+def test_garbled_file(simulate, tmp_path, change):
+    refused(f"cm={edited(simulate, tmp_path, change)}")
+
+
+def test_no_crossing_in_range(simulate, tmp_path):
+    path = edited(simulate, tmp_path, lambda lines: [line for line in lines if line.split()[0] == "frequency"
+                                                     or float(line.split()[0]) < 1e4])
+    assert "never crosses" in refused(f"cm={path}")
+
+
+def test_bad_arguments(simulate):
+    path = simulate("single")
+    assert "LABEL=FILE" in refused(str(path))
+    assert "twice" in refused(f"cm={path}", f"cm={path}")
+    assert "no file" in refused(f"cm={path}", "--gain", "dm")
+
+
+def test_command_line(simulate, tmp_path):
+    path = simulate("single")
+    environment = {"SIGNOFF_DIR": str(path.parent), "PATH": "/usr/bin:/bin"}
+    run = subprocess.run([sys.executable, str(SCRIPT), f"cm={path.name}", "--gain", "cm"], cwd=ROOT,
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr
+    assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == [
+        "pm_cm_deg", "xover_cm_mhz", "gain_cm_db", "pm_deg", "xover_mhz", "gain_db"]
+    run = subprocess.run([sys.executable, str(SCRIPT), "cm=absent.dat"], cwd=ROOT,
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode != 0 and "cannot read" in run.stderr
