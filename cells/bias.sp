@@ -29,7 +29,7 @@ xmpb    vbpc  vbpc  p1    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.
 xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po w=1 l=30    ; line filter, no DC current
 
 * MC GATE REPLICA
@@ -37,5 +37,5 @@ xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po w=1 l=30    ; line filter, n
 * diode of Mc's size below it sets vmc, so Mc's Vsg tracks over corners.
 xmpr2   h     h     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmprc   vmc   vmc   h     h    sky130_fd_pr__pfet_01v8_lvt l=0.5 w=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xmnv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=4.75 nf=1 ad=1.3775 as=1.3775 pd=10.08 ps=10.08
+xmnv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
 .ends bias

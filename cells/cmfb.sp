@@ -5,11 +5,11 @@
 * Three identical 0.15 V shifters. The reference shifter's current is fed in
 * by a PMOS source, so vcmref draws no DC current through its source impedance.
 xrshp   outp    outps   vss  sky130_fd_pr__res_high_po w=1 l=91
-xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
 xrshn   outn    outns   vss  sky130_fd_pr__res_high_po w=1 l=91
-xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
 xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po w=1 l=91
-xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
 xmfeed  vcmref  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
@@ -30,8 +30,8 @@ xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 
 * STAGE-1 SINKS AND CASCODES
 * The sinks hold the matching area: 1 nA here is 40 uV of common-mode error.
-xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 

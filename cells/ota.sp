@@ -12,8 +12,8 @@ xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=16 ad=
 
 * FOLDING SINKS
 * 250 uA each: 125 from the pair, 25 of correction, 100 for the cascode.
-xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
-xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=125 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 
 * NMOS CASCODES
 xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
