@@ -47,8 +47,8 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
 * cmb: the top joins the two, and a loop-gain break between them then cuts the
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
-xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * STAGE 2
