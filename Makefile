@@ -15,7 +15,7 @@ LOG_DIR := build/logs
 # defaults to the file name. A name key in integrator.toml moves this path.
 SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 
-.PHONY: sim check signoff build test clean
+.PHONY: sim check signoff build test clean crossings
 
 # MAIN JOB
 sim:
@@ -90,3 +90,12 @@ test: build check signoff
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Every bench at the crossings of the specification's ranges, outside CI.
+# The figures are recorded in doc/design_notes.md.
+crossings:
+	mkdir -p $(LOG_DIR)
+	$(SIGNOFF) sim sweeps/crossings.toml sine ac cmloop dmloop noise startup \
+	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc --samples 0 2>&1 | tee $(LOG_DIR)/crossings.log
+

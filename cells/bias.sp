@@ -33,8 +33,9 @@ xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po w=1 l=30    ; line filter, no DC current
 
 * MC GATE REPLICA
-* A stage-2 replica at a tenth of its current gives the level of cmg, and a
-* diode of Mc's size below it sets vmc, so Mc's Vsg tracks over corners.
+* A stage-2 replica at a quarter of its current and the same density gives the
+* level of cmg, and a diode below it at 1.8 times Mc's W/L sets vmc, so Mc's Vsg
+* tracks over corners.
 xmpr2   h     h     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmprc   vmc   vmc   h     h    sky130_fd_pr__pfet_01v8_lvt l=0.5 w=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 xmnv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16

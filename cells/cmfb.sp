@@ -14,7 +14,8 @@ xmfeed  vcmref  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
 * Split tails with a resistor between the sources: no DC drop at balance,
-* and a linear range of about +/-0.4 V at the gates.
+* and a linear range of about +/-0.4 V at the gates. The pair is kept at 40/1
+* because the 30 kOhm shifter drives its gates.
 xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xrdega  sa1     sa2     vss  sky130_fd_pr__res_high_po w=1 l=183
@@ -29,7 +30,8 @@ xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * STAGE-1 SINKS AND CASCODES
-* The sinks hold the matching area: 1 nA here is 40 uV of common-mode error.
+* The sinks hold the matching area, because 1 nA here is 21 uV of common-mode
+* error at Gm1 = 47 uS. Each carries about 2.5 tail currents.
 xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -47,12 +49,14 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
 * cmb: the top joins the two, and a loop-gain break between them then cuts the
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
-xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; 0.75 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 12 to 20 kOhm
 
 * STAGE 2
-* Correction sources into the folding nodes, 25 uA each.
+* Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a
+* compromise: weaker leaves the stage-1 mirror no Vsd at ff_hot, stronger
+* leaves vmc no room at ss_cold.
 xm2p    foldp   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xm2n    foldn   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 .ends cmfb

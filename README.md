@@ -29,25 +29,41 @@ The drawn core (ota_core) contains the ota and cmfb blocks. The rcnet block cont
 
 ## Results
 
-Every row of the locked limits file is listed. No figure has been recorded yet, so the Figure, Corner and Source cells stay pending until a run fills them. Source will say model, schematic or extracted.
+Every figure below is the worst over the corners of its row, from one whole sign-off run of this revision (`signoff run signoff/integrator.toml`, which `make test` calls). All are simulated on the schematic with junction areas and wire-load estimates, because the core is not drawn yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Figure | Corner | Source | Command |
 |---|---|---|---|---|---|
-| cm_error | sine.cm_error_mv ≤ 5 mV | pending | pending | pending | `signoff sim signoff/integrator.toml sine --samples 0` |
-| cm_error_mismatch | sine.cm_error_mv ≤ 15 mV, every one of 20 seeds | pending | pending | pending | `signoff sim signoff/integrator.toml sine --corner tt` |
-| cm_loop_gain | cmloop.gain_db ≥ 40 dB | pending | pending | pending | `signoff sim signoff/integrator.toml cmloop` |
-| cm_phase_margin | cmloop.pm_deg ≥ 55 deg | pending | pending | pending | `signoff sim signoff/integrator.toml cmloop` |
-| dm_phase_margin | dmloop.pm_deg ≥ 55 deg | pending | pending | pending | `signoff sim signoff/integrator.toml dmloop` |
-| thd | sine.thd_dbc ≤ -60 dBc | pending | pending | pending | `signoff sim signoff/integrator.toml sine --samples 0` |
-| supply_current | startup.idd_ma ≤ 1.7 mA, tt only | pending | pending | pending | `signoff sim signoff/integrator.toml startup --corner tt` |
-| noise (stretch) | noise.vn_nv ≤ 15 nV/rtHz | pending | pending | pending | `signoff sim signoff/integrator.toml noise` |
-| dynamic_range (stretch) | model.dr_db ≥ 72 dB | pending | pending | pending | `signoff sim signoff/integrator.toml model` |
-| model_thd | model.thd_error_db from -3 to 3 dB, tt only | pending | pending | pending | `signoff sim signoff/integrator.toml model --corner tt` |
-| function_typ | ac.ugf_mhz from 1.8 to 2.2 MHz, tt only | pending | pending | pending | `signoff sim signoff/integrator.toml ac --corner tt` |
-| function | sine.phase_error_deg from -3 to 3 deg | pending | pending | pending | `signoff sim signoff/integrator.toml sine --samples 0` |
-| startup | startup.settle_us ≤ 10 us | pending | pending | pending | `signoff sim signoff/integrator.toml startup` |
+| cm_error | at most 5 mV | 1.19 mV | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| cm_error_mismatch | at most 15 mV, worst of 20 seeds | 6.95 mV | tt | schematic | `signoff sim signoff/integrator.toml sine --corner tt` |
+| cm_loop_gain | at least 40 dB | 74.9 dB | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
+| cm_phase_margin | at least 55 deg | 71.0 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
+| dm_phase_margin | at least 55 deg | 80.6 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml dmloop` |
+| thd | at most -60 dBc | -76.3 dBc | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| supply_current | at most 1.7 mA, tt | 0.61 mA | tt | schematic | `signoff sim signoff/integrator.toml startup --corner tt` |
+| noise (stretch) | at most 15 nV/rtHz | 16.8 nV/rtHz, unmet | ff_hot | schematic | `signoff sim signoff/integrator.toml noise` |
+| dynamic_range (stretch) | at least 72 dB | not built | | model | |
+| model_thd | -3 to 3 dB, tt | not built | | model | |
+| function_typ | 1.8 to 2.2 MHz, tt | 2.00 MHz | tt | schematic | `signoff sim signoff/integrator.toml ac --corner tt` |
+| function | -3 to 3 deg | 2.08 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| startup | at most 10 us | 2.87 us | ss_cold | schematic | `signoff sim signoff/integrator.toml startup` |
 
-The mismatch row runs at tt only. Every other row without a corner list must hold at tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Stretch rows are printed and gate nothing.
+The configuration adds rows of its own for the checks of the design review (doc/design_review.rst). They are met except noise_estimate, whose figure is 14.8 nV/rtHz at tt against 5.6 to 10.4.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| sine_amplitude | -1 to 1 % of 1.0 Vpp | -0.057 % | ff_hot |
+| iref_headroom | at least 0.2 V | 0.62 V | ss_cold |
+| servo_start | -5 to 5 mV | 0.0 mV | every corner |
+| dm_mean | -5 to 5 mV | 2.15 mV | ss_cold |
+| cm_line_2f | at most 0.5 mV, tt | 0.30 mV | tt |
+| tail_margin | at least 0.05 V | 0.19 V | ss_cold |
+| correction_current | 25.2 to 46.8 uA | 33.8 to 40.9 uA | ff_hot, ss_cold |
+| ugf_typ | 1.96 to 2.04 MHz, tt | 2.00 MHz | tt |
+| noise_estimate | 5.6 to 10.4 nV/rtHz, tt | 14.8 nV/rtHz, unmet | tt |
+| cm_step_margin | at least 55 deg | 67.3 deg | ss_cold |
+| dm_step_margin | at least 55 deg | 73.0 deg | ff_hot |
+
+signoff/pending lists what is unmet and what is not built yet: the model and its bench, the datasheet, the drawn and extracted core with its own configuration, and the planted faults.
 
 ## Ports
 
@@ -68,13 +84,15 @@ The top subcircuit is `integrator`.
 - `benches/` contains the ngspice testbenches, and `benches/post/` the Python scripts that read their output.
 - `signoff/` contains the sign-off configurations, the copy of the locked limits and the pending list.
 - `tests/` contains the pytest tests of our own measurement code, with our own inputs in `tests/cases/` and files taken from elsewhere in `tests/fixtures/`.
-- `doc/` contains the design review and the plots.
+- `doc/` contains the design review, the design notes and the plots.
+- `sweeps/` contains configurations for runs outside CI.
 - `model/` will hold the Python model of the OTA.
 - `layout/` will hold the Magic Tcl script that draws ota_core.
 
 ## Running
 
-- `make sim` runs the sine bench at tt and plots the run into `doc/sine_tt.png`. Note that it also runs the 20 mismatch seeds of cm_error_mismatch, because that row is judged at tt.
+- `make sim` runs the sine bench at tt without the mismatch seeds, prints its figures and plots the outputs and their common mode into `doc/sine_tt.png`.
+- `make crossings` runs every bench at four crossings of the specification's ranges, outside CI. Its figures are recorded in `doc/design_notes.md`.
 - `make check` runs our own tests. It fails when pytest collects no test.
 - `make test` validates every file in `signoff/`, runs `make check`, then `make signoff`, which runs `signoff run` on each configuration in turn and prints `signoff/pending`.
 - `.ci/run` installs the Debian and Python packages, checks for ngspice and signoff, runs `make test` and prints its wall and CPU time. CI runs it as root from a fresh clone with CI=true, and it needs nothing from HOME.
