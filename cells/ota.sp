@@ -8,12 +8,12 @@ xmtail  cs    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=700 nf=70 ad=10
 
 * INPUT PAIR
 * The n-well sits at the common source, which saves the 70 mV of body effect.
-xminp   foldp vip   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 ; gm 1.6 mS
-xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xminp   foldp vip   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 ; gm 1.85 mS
+xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
 * FOLDING SINKS
 * 252 uA each at tt: 134 from the pair, 37 of correction, 82 for the cascode.
-* L = 2 because their gm is 2.8 times the pair's and their noise dominates.
+* L = 2 because their gm is 2.4 times the pair's and their noise dominates.
 xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 

@@ -33,34 +33,34 @@ Every figure below is the worst over the corners of its row, from one whole sign
 
 | Row | Limit | Figure | Corner | Source | Command |
 |---|---|---|---|---|---|
-| cm_error | at most 5 mV | 1.19 mV | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
-| cm_error_mismatch | at most 15 mV, worst of 20 seeds | 6.95 mV | tt | schematic | `signoff sim signoff/integrator.toml sine --corner tt` |
-| cm_loop_gain | at least 40 dB | 74.9 dB | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
-| cm_phase_margin | at least 55 deg | 71.0 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
-| dm_phase_margin | at least 55 deg | 80.6 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml dmloop` |
-| thd | at most -60 dBc | -76.3 dBc | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| cm_error | at most 5 mV | 1.21 mV | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| cm_error_mismatch | at most 15 mV, worst of 20 seeds | 6.96 mV | tt | schematic | `signoff sim signoff/integrator.toml sine --corner tt` |
+| cm_loop_gain | at least 40 dB | 74.7 dB | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
+| cm_phase_margin | at least 55 deg | 70.7 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml cmloop` |
+| dm_phase_margin | at least 55 deg | 79.3 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml dmloop` |
+| thd | at most -60 dBc | -76.6 dBc | ss_cold | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
 | supply_current | at most 1.7 mA, tt | 0.61 mA | tt | schematic | `signoff sim signoff/integrator.toml startup --corner tt` |
-| noise (stretch) | at most 15 nV/rtHz | 16.8 nV/rtHz, unmet | ff_hot | schematic | `signoff sim signoff/integrator.toml noise` |
+| noise (stretch) | at most 15 nV/rtHz | 15.0 nV/rtHz, unmet by 0.01 | ff_hot | schematic | `signoff sim signoff/integrator.toml noise` |
 | dynamic_range (stretch) | at least 72 dB | not built | | model | |
 | model_thd | -3 to 3 dB, tt | not built | | model | |
-| function_typ | 1.8 to 2.2 MHz, tt | 2.00 MHz | tt | schematic | `signoff sim signoff/integrator.toml ac --corner tt` |
-| function | -3 to 3 deg | 2.08 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
-| startup | at most 10 us | 2.87 us | ss_cold | schematic | `signoff sim signoff/integrator.toml startup` |
+| function_typ | 1.8 to 2.2 MHz, tt | 2.01 MHz | tt | schematic | `signoff sim signoff/integrator.toml ac --corner tt` |
+| function | -3 to 3 deg | 1.67 deg | ff_hot | schematic | `signoff sim signoff/integrator.toml sine --samples 0` |
+| startup | at most 10 us | 2.88 us | ss_cold | schematic | `signoff sim signoff/integrator.toml startup` |
 
-The configuration adds rows of its own for the checks of the design review (doc/design_review.rst). They are met except noise_estimate, whose figure is 14.8 nV/rtHz at tt against 5.6 to 10.4.
+The configuration adds rows of its own for the checks of the design review (doc/design_review.rst). They are met except noise_estimate, whose figure is 13.3 nV/rtHz at tt against 5.6 to 10.4.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| sine_amplitude | -1 to 1 % of 1.0 Vpp | -0.057 % | ff_hot |
+| sine_amplitude | -1 to 1 % of 1.0 Vpp | -0.058 % | ff_hot |
 | iref_headroom | at least 0.2 V | 0.62 V | ss_cold |
 | servo_start | -5 to 5 mV | 0.0 mV | every corner |
-| dm_mean | -5 to 5 mV | 2.15 mV | ss_cold |
+| dm_mean | -5 to 5 mV | 2.46 mV | ss_cold |
 | cm_line_2f | at most 0.5 mV, tt | 0.30 mV | tt |
-| tail_margin | at least 0.05 V | 0.19 V | ss_cold |
-| correction_current | 25.2 to 46.8 uA | 33.8 to 40.9 uA | ff_hot, ss_cold |
-| ugf_typ | 1.96 to 2.04 MHz, tt | 2.00 MHz | tt |
-| noise_estimate | 5.6 to 10.4 nV/rtHz, tt | 14.8 nV/rtHz, unmet | tt |
-| cm_step_margin | at least 55 deg | 67.3 deg | ss_cold |
+| tail_margin | at least 0.05 V | 0.23 V | ss_cold |
+| correction_current | 25.2 to 46.8 uA | 33.3 to 40.1 uA | ff_hot, ss_cold |
+| ugf_typ | 1.96 to 2.04 MHz, tt | 2.01 MHz | tt |
+| noise_estimate | 5.6 to 10.4 nV/rtHz, tt | 13.3 nV/rtHz, unmet | tt |
+| cm_step_margin | at least 55 deg | 67.4 deg | ss_cold |
 | dm_step_margin | at least 55 deg | 73.0 deg | ff_hot |
 
 signoff/pending lists what is unmet and what is not built yet: the model and its bench, the datasheet, the drawn and extracted core with its own configuration, and the planted faults.
@@ -76,7 +76,7 @@ The top subcircuit is `integrator`.
 | inp, inn | input | differential input, into the Rin resistors |
 | outp, outn | output | differential output at 0.6 V common mode, each swinging 0.35 to 0.85 V (1.0 Vpp differential) |
 | vcmref | input | 0.6 V common-mode reference, draws no DC current |
-| iref | input | 10 uA bias current, pushed into the pin by a source on vdd |
+| iref | input | 10 uA bias current, pushed into the pin by a source on vdd. The pin sits at Vgs + 0.2 V of an NMOS diode (0.92 V at tt, 1.00 V at ss_cold), which leaves the source at least 0.2 V (0.62 V at ss_cold) |
 
 ## Layout of the repository
 
