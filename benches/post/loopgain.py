@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
 import sys
 
 import numpy as np
+
+import wrdata
 
 VECTORS = ("vdrv1", "vload1", "idrv1", "iload1", "vdrv2", "vload2", "idrv2", "iload2")
 
@@ -14,13 +14,7 @@ def fail(message):
 
 
 def read_loop(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        fail(f"{path} is empty")
+    lines = wrdata.read_lines(path, "loopgain")
 
     # HEADER
     # With wr_singlescale and wr_vecnames, wrdata writes the frequency once and then the
@@ -31,21 +25,7 @@ def read_loop(path):
             or header[2::2] != names or sorted(names) != sorted(VECTORS)):
         fail(f"{path}: header must be frequency and the complex vectors {' '.join(VECTORS)}")
 
-    # ROWS
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            fail(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            fail(f"{path} line {number}: not a number")
-        if not np.all(np.isfinite(row)):
-            fail(f"{path} line {number}: value not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        fail(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = wrdata.parse_rows(lines[1:], len(header), path, "loopgain", "frequencies")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         fail(f"{path}: frequency must be positive and increasing")
@@ -133,14 +113,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # ARGUMENTS
-    loops = {}
-    for item in args.loops:
-        label, separator, path = item.partition("=")
-        if not separator or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", label) or not path:
-            fail(f"argument {item!r} is not LABEL=FILE")
-        if label in loops:
-            fail(f"label {label} given twice")
-        loops[label] = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
+    loops = wrdata.labelled_files(args.loops, "loopgain")
     gain_labels = [label for label in args.gain.split(",") if label]
     for label in gain_labels:
         if label not in loops:

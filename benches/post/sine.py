@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 COLUMNS = ("time", "outp", "outn", "vref", "vind")
 
 
@@ -20,13 +22,7 @@ def default_file():
 def read_record(path):
     if not path:
         fail("no --file given and SIGNOFF_DIR is not set")
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        fail(f"{path} is empty")
+    lines = wrdata.read_lines(path, "sine")
 
     # HEADER
     # wrdata with wr_singlescale and wr_vecnames writes one name line, time first
@@ -34,29 +30,13 @@ def read_record(path):
     if header[0] != "time" or sorted(header[1:]) != sorted(COLUMNS[1:]):
         fail(f"{path}: header must be time followed by {' '.join(COLUMNS[1:])}, found {' '.join(header)}")
 
-    # ROWS
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            fail(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            fail(f"{path} line {number}: not a number")
-        if not np.all(np.isfinite(row)):
-            fail(f"{path} line {number}: value not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        fail(f"{path}: fewer than two samples")
-    data = np.array(rows)
+    data = wrdata.parse_rows(lines[1:], len(header), path, "sine")
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
 def window(record, frequency, periods):
     time = record["time"]
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if not step > 0 or np.max(abs(np.diff(time) - step)) > 0.01 * step:
-        fail("time step is not uniform (linearize the transient before wrdata)")
+    step = wrdata.uniform_step(time, "record", "sine")
     points = 1 / (frequency * step)
     if points < 50:
         fail(f"{points:.1f} points per period, at least 50 needed")

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
-import re
 import sys
 
 import numpy as np
+
+import wrdata
 
 COLUMNS = ("time", "resp")
 MINIMUM_SAMPLES = 5
@@ -19,40 +19,15 @@ def fail(message):
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        fail(f"{path} is empty")
+    lines = wrdata.read_lines(path, "step")
 
     # HEADER
     header = lines[0]
     if tuple(header) != COLUMNS:
         fail(f"{path}: header must be {' '.join(COLUMNS)}, found {' '.join(header)}")
 
-    # ROWS
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            fail(f"{path} line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            fail(f"{path} line {number}: not a number")
-        if not np.all(np.isfinite(row)):
-            fail(f"{path} line {number}: value not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        fail(f"{path}: fewer than two samples")
-    time, response = np.array(rows).T
-
-    # TIME STEP
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if not step > 0 or np.max(abs(np.diff(time) - step)) > 0.01 * step:
-        fail(f"{path}: time step is not uniform (linearize the transient before wrdata)")
-    return time, response, step
+    time, response = wrdata.parse_rows(lines[1:], len(COLUMNS), path, "step").T
+    return time, response, wrdata.uniform_step(time, path, "step")
 
 
 def equivalent_margin(overshoot_pct):
@@ -125,14 +100,7 @@ def main(argv=None):
         settle = (args.settle_from, args.settle_to)
         if not all(math.isfinite(value) for value in settle) or not settle[0] < settle[1]:
             fail("--settle-from must be finite and before --settle-to")
-    records = {}
-    for item in args.records:
-        label, separator, path = item.partition("=")
-        if not separator or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", label) or not path:
-            fail(f"argument {item!r} is not LABEL=FILE")
-        if label in records:
-            fail(f"label {label} given twice")
-        records[label] = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
+    records = wrdata.labelled_files(args.records, "step")
 
     # FIGURES
     results = {label: measure(label, path, args.step_at, settle) for label, path in records.items()}

@@ -1,0 +1,5 @@
+import sys
+from pathlib import Path
+
+# The post scripts import their shared reader as a sibling module.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
