@@ -3,7 +3,8 @@
 
 * TAIL
 * Not cascoded, because at ss_cold only about 0.3 V is left above the pair's
-* source. L = 2 keeps its current within 8 percent over its Vds range.
+* source. L = 2 holds its drain-induced current change to about 15 percent
+* between ss_cold and ff_hot, which the correction current must absorb.
 xmtail  cs    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.88
 
 * INPUT PAIR
@@ -12,7 +13,7 @@ xminp   foldp vip   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=
 xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
 * FOLDING SINKS
-* 252 uA each at tt: 134 from the pair, 37 of correction, 82 for the cascode.
+* 252 uA each at tt: 134 from the pair, 36 of correction, 82 for the cascode.
 * L = 2 because their gm is 2.4 times the pair's and their noise dominates.
 xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08

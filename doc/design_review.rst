@@ -66,7 +66,7 @@ Faults in the plan
      - The CPU budget of the plan left out 20 mismatch seeds of sine at tt (600 s), the nominal benches (240 s), the model bench (60 s a corner) and the faults (about 8 minutes). The total is about 25 minutes, not 20.
      - Risk to the 30 minute CI target.
      - The plan budgets each bench. signoff runs the simulations side by side on the cores, and the sine window is the shortest that settles.
-     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. Met: the whole sign-off run takes about 15 s of wall time, because each sine run takes about 6 s.
+     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. Met: .ci/run on a fresh clone took 25 s of wall time and 104 s of CPU, because each sine run takes about 6 s.
    * - R11
      - With the n-well of the input pair at VDD, body effect raises the pair threshold by about 0.07 V at ss_cold. That takes most of the 0.24 V left for the tail at 1.62 V.
      - Risk to every row at ss_cold.
