@@ -54,7 +54,7 @@ xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 12 to 20 kOhm
 
 * STAGE 2
-* Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a
+* Correction sources into the folding nodes, 36 uA each at tt. W/L 36 is a
 * compromise: weaker leaves the stage-1 mirror no Vsd at ff_hot, stronger
 * leaves vmc no room at ss_cold.
 xm2p    foldp   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
