@@ -25,16 +25,17 @@ xload   outp   outn   vrs    0      next_stage
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(xdrive.inps) v(xdrive.inns) v(xdrive.servo) v(vrs) v(iref) v(sigac) v(xdut.xcore.xota.cs)
+save v(vdd) v(outp) v(outn) v(xdrive.inps) v(xdrive.inns) v(xdrive.servo) v(vrs) v(iref) v(sigac) v(xdut.xcore.xota.cs) i(vcmr)
 
 * OPERATING POINT
+* The reference source sits behind 100 Ohm, so the current it delivers is
+* read from its branch and not from the voltage it holds.
 op
 let servo_t0_mv = v(xdrive.servo)*1000
 let tail_vds_v = v(vdd) - v(xdut.xcore.xota.cs)
-let tail_vdsat_v = @m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let tail_margin_v = tail_vds_v - tail_vdsat_v
 let iref_headroom_v = v(vdd) - v(iref)
-print servo_t0_mv tail_vds_v tail_vdsat_v tail_margin_v iref_headroom_v
+let vcmref_na = abs(i(vcmr))*1e9
+print servo_t0_mv tail_vds_v iref_headroom_v vcmref_na
 
 * AMPLITUDE AND PHASE
 * The output must start at its zero crossing, so the source phase is 90

@@ -1,31 +1,46 @@
 * Two-stage DDA common-mode feedback
-.subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbnc vbn vmc
+.subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbpc vbnc vbn vmc
 
 * LEVEL SHIFTERS
-* Three identical 0.15 V shifters. The reference shifter's current is fed in
-* by a PMOS source, so vcmref draws no DC current through its source impedance.
-xrshp   outp    outps   vss  sky130_fd_pr__res_high_po w=1 l=91
+* Three identical 0.15 V shifters.
+xrshp   outp    outps   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
 xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
-xrshn   outn    outns   vss  sky130_fd_pr__res_high_po w=1 l=91
+xrshn   outn    outns   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
 xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
-xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po w=1 l=91
+xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po_1p41 l=128.79
 xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
-xmfeed  vcmref  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+* REFERENCE FEED
+* A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
+* DC current through its source impedance. These devices move 3 to 5 percent
+* per volt of Vds, so the copy's drain is held near the reference sink's Vds
+* by a cascode whose gate sits at the pair's source level (refs plus a Vsg),
+* and the PMOS mirror is L = 12 because its output sits 0.2 to 0.9 V below
+* its diode.
+xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
+xmfcn   fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
 * Split tails with a resistor between the sources: no DC drop at balance,
 * and a linear range of about +/-0.4 V at the gates. The pair is kept at 40/1
-* because the 30 kOhm shifter drives its gates.
+* because the 30 kOhm shifter drives its gates. Each device keeps its well at
+* its own source, because a common well adds body effect that doubles the
+* 2 MHz common-mode line, so the pair is drawn as a cross-quad of four wells.
+* The resistor is split at its midpoint, the pair's mean source level.
 xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xrdega  sa1     sa2     vss  sky130_fd_pr__res_high_po w=1 l=183
+xrdega1 sa1     wa      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
+xrdega2 wa      sa2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xma1    fa      outps   sa1  sa1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xma2    fb      refs    sa2  sa2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * DDA PAIR B, OUTN AGAINST REFERENCE
 xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xrdegb  sb1     sb2     vss  sky130_fd_pr__res_high_po w=1 l=183
+xrdegb1 sb1     wb      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
+xrdegb2 wb      sb2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
@@ -39,9 +54,9 @@ xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.
 
 * STAGE-1 MIRROR
 * Small and degenerated, so its pole stays well above the crossover.
-xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po w=1 l=122
+xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
 xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po w=1 l=122
+xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
 xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMPENSATION

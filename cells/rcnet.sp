@@ -2,12 +2,15 @@
 .subckt rcnet inp inn vip vin outp outn vss
 
 * INPUT RESISTORS, 40 KOHM
-xrinp  inp  vip  vss      sky130_fd_pr__res_high_po w=1 l=122
-xrinn  inn  vin  vss      sky130_fd_pr__res_high_po w=1 l=122
+xrinp  inp  vip  vss      sky130_fd_pr__res_high_po_1p41 l=172.51
+xrinn  inn  vin  vss      sky130_fd_pr__res_high_po_1p41 l=172.51
 
 * FEEDBACK CAPACITORS, 1.85 PF
-* Sized for 2.0 MHz at tt with the 500 Ohm source and the OTA's finite gain.
+* Sized for 2.0 MHz at tt with the 500 Ohm source and the OTA's finite gain,
+* as two units a side because the MIM generator draws at most 30 x 30 um.
 * Top plate on the virtual ground, the bottom plate's parasitic on the output.
-xcfp   vip  outp  sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25
-xcfn   vin  outn  sky130_fd_pr__cap_mim_m3_1 w=30.25 l=30.25
+xcfp1  vip  outp  sky130_fd_pr__cap_mim_m3_1 w=21.39 l=21.39
+xcfp2  vip  outp  sky130_fd_pr__cap_mim_m3_1 w=21.39 l=21.39
+xcfn1  vin  outn  sky130_fd_pr__cap_mim_m3_1 w=21.39 l=21.39
+xcfn2  vin  outn  sky130_fd_pr__cap_mim_m3_1 w=21.39 l=21.39
 .ends rcnet

@@ -14,8 +14,8 @@ xmpout  out   nset  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.
 * reference only through its feedback capacitors, so the load takes
 * differential current and no common-mode current at DC.
 .subckt next_stage outp outn vref vss
-xrnp    outp  vg    vss  sky130_fd_pr__res_high_po w=1 l=122
-xrnn    outn  vg    vss  sky130_fd_pr__res_high_po w=1 l=122
+xrnp    outp  vg    vss  sky130_fd_pr__res_high_po_1p41 l=172.51
+xrnn    outn  vg    vss  sky130_fd_pr__res_high_po_1p41 l=172.51
 cnext   vg    vref  4p
 clp     outp  vss   2p
 cln     outn  vss   2p
