@@ -13,6 +13,44 @@ array set size {
   xmcaspn {pfet_01v8_lvt 100 0.5 10}
   xmsrcp  {pfet_01v8_lvt 240 2 24}
   xmsrcn  {pfet_01v8_lvt 240 2 24}
+
+  xmshp   {nfet_01v8 15.5 4 2}
+  xmshn   {nfet_01v8 15.5 4 2}
+  xmshr   {nfet_01v8 15.5 4 2}
+  xmshc   {nfet_01v8 15.5 4 2}
+  xmfcn   {nfet_01v8_lvt 8 1 1}
+  xmfdio  {pfet_01v8_lvt 84 12 12}
+  xmfeed  {pfet_01v8_lvt 84 12 12}
+  xmta1   {pfet_01v8_lvt 28 4 4}
+  xmta2   {pfet_01v8_lvt 28 4 4}
+  xmtb1   {pfet_01v8_lvt 28 4 4}
+  xmtb2   {pfet_01v8_lvt 28 4 4}
+  xma1    {pfet_01v8_lvt 40 1 4}
+  xma2    {pfet_01v8_lvt 40 1 4}
+  xmb1    {pfet_01v8_lvt 40 1 4}
+  xmb2    {pfet_01v8_lvt 40 1 4}
+  xmsnka  {nfet_01v8 40 4 4}
+  xmsnkb  {nfet_01v8 40 4 4}
+  xmcsa   {nfet_01v8 2.5 0.5 1}
+  xmcsb   {nfet_01v8 2.5 0.5 1}
+  xmmira  {pfet_01v8_lvt 8 2 1}
+  xmmirb  {pfet_01v8_lvt 8 2 1}
+  xmc     {pfet_01v8_lvt 5.4 0.5 1}
+  xm2p    {pfet_01v8_lvt 18 0.5 2}
+  xm2n    {pfet_01v8_lvt 18 0.5 2}
+
+  xrshp   {res_high_po_1p41 1.41 128.79}
+  xrshn   {res_high_po_1p41 1.41 128.79}
+  xrshr   {res_high_po_1p41 1.41 128.79}
+  xrdega1 {res_high_po_1p41 1.41 128.67}
+  xrdega2 {res_high_po_1p41 1.41 128.67}
+  xrdegb1 {res_high_po_1p41 1.41 128.67}
+  xrdegb2 {res_high_po_1p41 1.41 128.67}
+  xrmira  {res_high_po_1p41 1.41 172.51}
+  xrmirb  {res_high_po_1p41 1.41 172.51}
+
+  xccp    {cap_mim_m3_1 19.2 19.2}
+  xccn    {cap_mim_m3_1 19.2 19.2}
 }
 
 # SETUP
@@ -28,6 +66,7 @@ load ota_core
 
 set straps {}
 set trunks {}
+set hbuses {}
 
 # PRIMITIVES
 proc rect {layer x1 y1 x2 y2} {
@@ -62,6 +101,12 @@ proc strap {net layer x1 y1 x2 y2} {
 
 # Vertical metal3 wire with a via onto every strap of its net that it crosses.
 proc trunk {net x y1 y2 {half 0.2}} {
+  foreach t $::trunks {
+    lassign $t n tx ty1 ty2
+    if {$n ne $net && abs($tx - $x) < 0.7 && $ty1 < max($y1, $y2) + 0.3 && $ty2 > min($y1, $y2) - 0.3} {
+      error "trunk $net at $x runs into $n at $tx"
+    }
+  }
   rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
   lappend ::trunks [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
   foreach s $::straps {
@@ -76,10 +121,19 @@ proc trunk {net x y1 y2 {half 0.2}} {
 
 # Horizontal metal4 wire with a via onto every trunk of its net that it crosses.
 proc hbus {net y x1 x2 {half 0.3}} {
-  rect m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+  foreach h $::hbuses {
+    lassign $h n hy hx1 hx2
+    if {$n ne $net && abs($hy - $y) < 0.9 && $hx1 < max($x1, $x2) + 0.9 && $hx2 > min($x1, $x2) - 0.9} {
+      error "hbus $net at $y runs into $n at $hy"
+    }
+  }
+  set xa [expr {min($x1, $x2)}]
+  set xb [expr {max($x1, $x2)}]
+  lappend ::hbuses [list $net $y $xa $xb]
+  rect m4 [expr {$xa - 0.3}] [expr {$y - $half}] [expr {$xb + 0.3}] [expr {$y + $half}]
   foreach t $::trunks {
     lassign $t n x ty1 ty2
-    if {$n ne $net || $x < min($x1, $x2) + 0.2 || $x > max($x1, $x2) - 0.2} continue
+    if {$n ne $net || $x < $xa - 0.01 || $x > $xb + 0.01} continue
     if {$y < $ty1 + 0.2 || $y > $ty2 - 0.2} continue
     via via3 $x $y
   }
@@ -181,10 +235,11 @@ proc row {model wf l x0 yb units nets gates} {
     set gx2 [expr {$xc + ($nf - 1) * $p / 2.0 + $half}]
     rect m1 $gx1 [expr {$yg - 0.115}] $gx2 [expr {$yg + 0.115}]
     if {$gate eq $outer && $gate eq $inner} {
-      for {set k 1} {$k < $nf} {incr k} {
+      for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$xc + ($k - $nf / 2.0) * $p}]
-        rect m1 [expr {$xk - 0.115}] [expr {$y0 + $wf - 0.2}] [expr {$xk + 0.115}] $yg
+        rect m1 [expr {$xk - 0.115}] [expr {$y0 + $wf - 0.2}] [expr {$xk + 0.115}] [expr {$yg + 0.115}]
       }
+      rect m1 [expr {$xc - $nf * $p / 2.0 - 0.115}] [expr {$yg - 0.115}] [expr {$xc + $nf * $p / 2.0 + 0.115}] [expr {$yg + 0.115}]
     } else {
       set xs [expr {$nf % 2 ? $xc : $xc + $p / 2.0}]
       rect m1 [expr {$xs - 0.16}] $yg [expr {$xs + 0.16}] $ybus($gate)
@@ -192,8 +247,8 @@ proc row {model wf l x0 yb units nets gates} {
     }
     set x [expr {$xc + $nf * $p / 2.0 + 0.855}]
   }
-  set x1 [expr {$x0 - 0.3}]
-  set x2 [expr {$x - 0.41}]
+  set x1 [expr {min($x0 - 0.3, $::span(x1))}]
+  set x2 [expr {max($x - 0.41, $::span(x2))}]
   foreach net $nets {
     strap $net m2 $x1 [expr {$ys($net) - $hs / 2.0}] $x2 [expr {$ys($net) + $hs / 2.0}]
   }
@@ -207,25 +262,26 @@ proc row {model wf l x0 yb units nets gates} {
 # string a row. Letters name the devices in order; every device is split into
 # equal units, and a dummy of dnf fingers, tied to tie, ends each row. A tap
 # strip of the body {type net} separates the rows, because no diffusion may
-# lie more than 15 um from a tap.
-proc matched {xc yb body devices patterns nets gates tie {dnf 2}} {
+# lie more than 15 um from a tap. A device drawn across several calls gives
+# its total unit count as split.
+proc matched {xc yb body devices patterns nets gates tie {dnf 2} {split 0}} {
   set letters {A B C D E F G H}
   set i 0
   foreach dev $devices {
     set letter [lindex $letters $i]
     set count 0
     foreach pattern $patterns {incr count [regexp -all $letter $pattern]}
+    if {$split} {set count $split}
     lassign $dev name gate outer inner
     lassign $::size($name) model w l nf
     if {$nf % $count} {error "$name: $nf fingers do not split into $count units"}
-    set split($letter) [list $name $gate $outer $inner [expr {$nf / $count}]]
+    set share($letter) [list $name $gate $outer $inner [expr {$nf / $count}]]
     set wf [expr {double($w) / $nf}]
     if {$i == 0} {
       set shape [list $model $wf $l]
     } elseif {$shape ne [list $model $wf $l]} {
       error "$name differs from the rest of its group"
     }
-    set used($letter) 0
     incr i
   }
   lassign $shape model wf l
@@ -234,8 +290,8 @@ proc matched {xc yb body devices patterns nets gates tie {dnf 2}} {
   foreach pattern $patterns {
     set units [list [list "" $tie $tie $tie $dnf]]
     foreach letter [split $pattern ""] {
-      lassign $split($letter) name gate outer inner nf
-      lappend units [list ${name}_[incr used($letter)] $gate $outer $inner $nf]
+      lassign $share($letter) name gate outer inner nf
+      lappend units [list ${name}_[incr ::used($name)] $gate $outer $inner $nf]
     }
     lappend units [list "" $tie $tie $tie $dnf]
     set width -0.71
@@ -253,8 +309,11 @@ proc matched {xc yb body devices patterns nets gates tie {dnf 2}} {
 
 # Matched groups stacked from yb up in one tap ring of {type net}. Returns the
 # ring's outer box and stores each group's box in the array named by boxes.
-proc group {type net xc yb specs boxes} {
+# Every strap spans at least xc +/- span/2, to meet the trunks there.
+proc group {type net xc yb specs boxes {span 0}} {
   upvar 1 $boxes b
+  set ::span(x1) [expr {$xc - $span / 2.0}]
+  set ::span(x2) [expr {$xc + $span / 2.0}]
   set box {}
   foreach {name spec} $specs {
     if {$box ne ""} {
@@ -275,9 +334,72 @@ proc grow {box d} {
   return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
+# RESISTORS
+# A bank of resistors left to right from x0, bodies centred on yc. Each is one
+# generator cell of nseg bars of l/nseg, joined in series by metal1 at
+# alternate ends; its first bar's bottom pad is net a and its last free pad
+# net b. A resistor whose a is the previous one's b starts at that pad's end
+# and is bridged to it. Returns the bank's box.
+proc resistors {x0 yc bank} {
+  set x $x0
+  set last ""
+  set flip 0
+  foreach {name nseg a b} $bank {
+    lassign $::size($name) model w l
+    set ls [expr {round($l / $nseg * 100) / 100.0}]
+    set pitch [expr {$w + 0.48}]
+    set xc [expr {$x + ($nseg - 1) * $pitch / 2.0}]
+    place $model $name $xc $yc w $w l $ls nx $nseg guard 0
+    set reach [expr {$ls / 2.0 - 0.08 + 1.08}]
+    set half [expr {$w / 2.0 - 0.05}]
+    set flip [expr {$a eq $last ? !$flip : 0}]
+    set sign [expr {$flip ? -1 : 1}]
+    if {$a eq $last} {
+      set y [expr {$yc - $sign * $reach}]
+      rect m1 [expr {$x - $pitch}] [expr {$y - 0.5}] $x [expr {$y + 0.5}]
+    }
+    for {set k 0} {$k < $nseg - 1} {incr k} {
+      set xk [expr {$x + $k * $pitch}]
+      set y [expr {$k % 2 ? $yc - $sign * $reach : $yc + $sign * $reach}]
+      rect m1 $xk [expr {$y - 0.5}] [expr {$xk + $pitch}] [expr {$y + 0.5}]
+    }
+    set yfirst [expr {$yc - $sign * $reach}]
+    set xlast [expr {$x + ($nseg - 1) * $pitch}]
+    set ylast [expr {$nseg % 2 ? $yc + $sign * $reach : $yc - $sign * $reach}]
+    lappend ::straps [list $a m1 [expr {$x - $half}] [expr {$yfirst - 1.0}] [expr {$x + $half}] [expr {$yfirst + 1.0}]]
+    lappend ::straps [list $b m1 [expr {$xlast - $half}] [expr {$ylast - 1.0}] [expr {$xlast + $half}] [expr {$ylast + 1.0}]]
+    set ::pads($name) [list $x $yfirst $xlast $ylast]
+    set x [expr {$xlast + $pitch}]
+    set last $b
+    if {$nseg % 2 == 0} {set flip [expr {!$flip}]}
+  }
+  set top [expr {$yc + $reach + 1.05}]
+  return [list [expr {$x0 - $pitch / 2.0}] [expr {2 * $yc - $top}] [expr {$x - $pitch / 2.0}] $top]
+}
+
+# CAPACITORS
+# Two MIM capacitors side by side with their bottom plates joined in metal3
+# (net bottom). Each top plate is brought up in metal4 to a via onto metal3
+# 2.7 um above the plate, clear of the capm spacing rule; returns those two
+# points.
+proc capacitors {xc yc left right bottom} {
+  set points {}
+  foreach {name dx} [list $left -10.78 $right 10.78] {
+    lassign $::size($name) model w l
+    set x [expr {$xc + $dx}]
+    place $model $name $x $yc w $w l $l
+    rect m4 [expr {$x - 2}] [expr {$yc + 8}] [expr {$x + 2}] [expr {$yc + 12.9}]
+    via via3 $x [expr {$yc + 12.5}]
+    lappend points $x [expr {$yc + 12.5}]
+  }
+  rect m3 [expr {$xc - 0.5}] [expr {$yc - 9.8}] [expr {$xc + 0.5}] [expr {$yc + 9.8}]
+  return $points
+}
+
 # OTA
 # Bottom to top: folding sinks and NMOS cascodes on vss, input pair in its
-# own well at cs, PMOS cascodes, sources and tail in the vdd well.
+# own well at cs, then stage-2 sources, PMOS cascodes, sources and tail in
+# the vdd well. The stage-2 sources sit here, next to the folding nodes.
 set dummies 0
 set xc 48
 
@@ -289,6 +411,7 @@ set pairbox [group n cs $xc [expr {[lindex $nbox 3] + 3.5}] {
   pair {{{xminp vip cs foldp} {xminn vin cs foldn}} {ABBA BAAB} {foldp cs foldn} {vip vin} cs}
 } box]
 set pbox [group n vdd $xc [expr {[lindex $pairbox 3] + 3.5}] {
+  stage2 {{{xm2p cmg vdd foldp} {xm2n cmg vdd foldn}} {ABBA} {foldp vdd foldn} {cmg} vdd}
   casp {{{xmcaspp vbpc srcp outp} {xmcaspn vbpc srcn outn}} {ABBA} {outp srcp vdd srcn outn} {vbpc} vdd}
   src {{{xmsrcp vbp vdd srcp} {xmsrcn vbp vdd srcn}} {ABAB BABA} {srcp vdd srcn} {vbp} vdd}
   tail {{{xmtail vbp vdd cs}} {AAAAA AAAAA} {vdd cs} {vbp} vdd}
@@ -299,9 +422,10 @@ set pbox [group n vdd $xc [expr {[lindex $pairbox 3] + 3.5}] {
 lassign $nbox - nb - nt
 lassign $pbox - pb - pt
 foreach {net dx y1 y2} [list \
-    foldp -3 $nb [lindex $pairbox 3] \
+    foldp -3 $nb [lindex $box(stage2) 3] \
     outp -5 [lindex $box(casn) 1] [lindex $box(casp) 3] \
-    srcp -7 $pb [lindex $box(src) 3] \
+    srcp -7 [lindex $box(casp) 1] [lindex $box(src) 3] \
+    vdd -4 $pb $pt \
     vss -9 $nb $nt \
     vdd -9 $pb $pt \
     vbn -11 $nb $nt \
@@ -312,11 +436,160 @@ foreach {net dx y1 y2} [list \
   trunk $mirror [expr {$xc - $dx}] $y1 $y2
 }
 trunk cs $xc [lindex $pairbox 1] [lindex $box(tail) 3]
+lassign $box(stage2) - s1 - s2
+trunk cmg [expr {$xc - 1.5}] $s1 $s2
 
-foreach {net dx y} [list vip -1.5 [lindex $box(pair) 3] vin 1.5 [lindex $box(pair) 3] \
-    vdd -9 $pt vss -9 $nb vbp 11 $pt vbpc -11 $pt vbn -11 $nb vbnc 11 $nb \
-    outp -5 [lindex $box(casp) 3] outn 5 [lindex $box(casp) 3]] {
-  pin $net m3 [expr {$xc + $dx}] [expr {$y + ($y < 80 ? 0.3 : -0.3)}]
+# CMFB, FIRST COLUMN
+# Bottom to top: NMOS sinks and cascodes on vss, the resistor bank, then the
+# PMOS tails, reference mirror and stage-1 mirror on vdd.
+set xc1 160
+set cnbox [group p vss $xc1 0 {
+  shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDBBDCA} {outps refs vss fcopy outns} {vbn} vss}
+  sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA} {fa vss fb} {vbn} vss}
+  casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
+  fcn {{{xmfcn wa fcopy fdiode}} {A} {fdiode fcopy vss} {wa} vss}
+} box]
+
+set resbox [resistors [expr {$xc1 - 24 * 1.89}] [expr {[lindex $cnbox 3] + 18.5}] {
+  xrshp 5 outp outps
+  xrshn 5 outn outns
+  xrdega1 5 sa1 wa
+  xrdega2 5 wa sa2
+  xrmira 7 vdd pma
+  xrmirb 7 pmb vdd
+  xrshr 5 vcmref refs
+  xrdegb1 5 sb1 wb
+  xrdegb2 5 wb sb2
+}]
+set resring [ring p vss {*}[grow $resbox 1.5]]
+
+set cpbox [group n vdd $xc1 [expr {[lindex $resring 3] + 3.5}] {
+  tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCDDCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd}
+  feed {{{xmfdio fdiode vdd fdiode} {xmfeed fdiode vdd vcmref}} {AB BA AB BA} {fdiode vdd vcmref} {fdiode} vdd 1}
+  mirror {{{xmmira ma pma ma} {xmmirb ma pmb cmb}} {AB} {ma pma vdd pmb cmb} {ma} vdd}
+} box]
+
+# CMFB, SECOND COLUMN
+# Cc at the bottom, Mc in its well at cmg, then the two DDA pairs, each a
+# cross-quad of four wells that sit at their own device's source.
+set xc2 246
+set cappoints [capacitors $xc2 12 xccp xccn cc]
+set mcbox [group n cmg $xc2 33 {
+  mc {{{xmc vmc cmg cc}} {A} {cc cmg} {vmc} cmg}
+} box]
+
+proc quad {xc yb first second} {
+  lassign $first name1 gate1 source1 drain1
+  lassign $second name2 gate2 source2 drain2
+  set cells {}
+  foreach {dx dy name gate source drain} [list \
+      -6.5 0 $name1 $gate1 $source1 $drain1 6.5 0 $name2 $gate2 $source2 $drain2 \
+      -6.5 17 $name2 $gate2 $source2 $drain2 6.5 17 $name1 $gate1 $source1 $drain1] {
+    lappend cells [group n $source [expr {$xc + $dx}] [expr {$yb + $dy}] [list \
+      q [list [list [list $name $gate $source $drain]] {A} [list $drain $source] [list $gate] $source 1 2]] box]
+  }
+  return $cells
+}
+set qa [expr {$xc2 - 14}]
+set qb [expr {$xc2 + 14}]
+set quada [quad $qa [expr {[lindex $mcbox 3] + 5}] {xma1 outps sa1 fa} {xma2 refs sa2 fb}]
+set quadb [quad $qb [expr {[lindex $mcbox 3] + 5}] {xmb1 outns sb1 fa} {xmb2 refs sb2 fb}]
+set q1 [lindex $quada 0 1]
+set q2 [lindex $quada 3 3]
+
+# CMFB TRUNKS
+proc pad {name end} {
+  lassign $::pads($name) xa ya xb yb
+  return [expr {$end eq "a" ? $xa : $xb}]
+}
+lassign $cnbox - c1 - c2
+lassign $resring - r1 - r2
+lassign $cpbox - p1 - p2
+set cell 0.5
+foreach {net x y1 y2} [list \
+    wa 156.0 40 46.3 \
+    ma 156.8 20 [lindex $box(mirror) 3] \
+    cmb 157.6 20 [lindex $box(mirror) 3] \
+    fdiode 158.4 30 [lindex $box(feed) 3] \
+    fa 159.2 $c1 53.3 \
+    vss 160.0 $c1 $r2 \
+    fb 160.8 $c1 54.3 \
+    fcopy 161.6 $c1 $c2 \
+    vbnc 162.4 28 32.3 \
+    vdd 159.2 [lindex $box(feed) 1] $p2 \
+    vbn 150 $c1 22.3 \
+    outps 130 $c1 50.3 \
+    outns 190 $c1 51.3 \
+    vbp 113 [lindex $box(tails) 1] 95.3 \
+    outp [pad xrshp a] 27.7 56.3 \
+    outps [pad xrshp b] 49.7 $r2 \
+    outn [pad xrshn a] 26.2 57.8 \
+    outns [pad xrshn b] 50.7 $r2 \
+    sa1 [pad xrdega1 a] 45.5 [lindex $box(tails) 3] \
+    wa [pad xrdega1 b] 45.7 $r2 \
+    sa2 [pad xrdega2 b] 45.5 [lindex $box(tails) 3] \
+    vdd [pad xrmira a] 45.5 [lindex $box(tails) 3] \
+    pma [pad xrmira b] 70 [lindex $box(mirror) 3] \
+    pmb [pad xrmirb a] 45.5 [lindex $box(mirror) 3] \
+    vdd [pad xrmirb b] 70 [lindex $box(tails) 3] \
+    vcmref [pad xrshr a] 45.5 [lindex $box(feed) 3] \
+    refs [pad xrshr b] $c1 $r2 \
+    sb1 [pad xrdegb1 a] 45.5 [lindex $box(tails) 3] \
+    sb2 [pad xrdegb2 b] 45.5 [lindex $box(tails) 3]] {
+  trunk $net $x $y1 $y2
+}
+
+# Quads: one trunk a net in each column of cells.
+foreach {xq d} [list $qa a $qb b] {
+  set nets [expr {$d eq "a" ? {fa fb outps refs sa1 sa2} : {fa fb outns refs sb1 sb2}}]
+  foreach column {-6.5 6.5} {
+    set x [expr {$xq + $column - 3.5}]
+    foreach net $nets {
+      trunk $net $x $q1 $q2
+      set x [expr {$x + 1.0}]
+    }
+  }
+}
+lassign [lindex $cappoints] xccp yccp xccn yccn
+trunk outp $xccp [expr {$yccp - 0.2}] 28.3
+trunk outn $xccn [expr {$yccn - 0.2}] 26.8
+trunk cc $xc2 21 [lindex $box(mc) 3]
+trunk cmg [expr {$xc2 + 1}] [lindex $mcbox 1] 100.3
+trunk vmc [expr {$xc2 + 2}] [lindex $box(mc) 1] [expr {[lindex $mcbox 3] + 2}]
+
+# LINKS
+foreach {net y x1 x2} [list \
+    vss 12 [expr {$xc + 9}] 160.0 \
+    vbn 22 [expr {$xc - 11}] 150 \
+    vbnc 32 [expr {$xc + 11}] 162.4 \
+    outp 56 [expr {$xc - 5}] [pad xrshp a] \
+    outn 57.5 [expr {$xc + 5}] [pad xrshn a] \
+    outp 28 [pad xrshp a] $xccp \
+    outn 26.5 [pad xrshn a] $xccn \
+    wa 46 [pad xrdega1 b] 156.0 \
+    outps 50 [pad xrshp b] [expr {$qa + 10}] \
+    outns 51 [pad xrshn b] [expr {$qb + 10}] \
+    refs 52 [pad xrshr b] [expr {$qb + 10}] \
+    fa 53 159.2 [expr {$qb + 10}] \
+    fb 54 160.8 [expr {$qb + 10}] \
+    sa1 55 [pad xrdega1 a] [expr {$qa + 10}] \
+    sa2 56 [pad xrdega2 b] [expr {$qa + 10}] \
+    sb1 57 [pad xrdegb1 a] [expr {$qb + 10}] \
+    sb2 58 [pad xrdegb2 b] [expr {$qb + 10}] \
+    vbp 95 [expr {$xc + 11}] 113 \
+    cmg 100 [expr {$xc - 1.5}] [expr {$xc2 + 1}] \
+    vdd [expr {$p2 - 1.2}] [expr {$xc + 9}] 159.2] {
+  hbus $net $y $x1 $x2
+}
+
+# PORTS
+foreach {net x y} [list vip [expr {$xc - 1.5}] [lindex $box(pair) 3] vin [expr {$xc + 1.5}] [lindex $box(pair) 3] \
+    vdd [expr {$xc - 9}] $pt vss [expr {$xc - 9}] $nb vbp [expr {$xc + 11}] $pt vbpc [expr {$xc - 11}] $pt \
+    vbn [expr {$xc - 11}] $nb vbnc [expr {$xc + 11}] $nb \
+    outp [expr {$xc - 5}] [lindex $box(casp) 3] outn [expr {$xc + 5}] [lindex $box(casp) 3] \
+    vcmref [pad xrshr a] [lindex $box(feed) 3] cmb 157.6 [lindex $box(mirror) 3] \
+    cmg [expr {$xc2 + 1}] 100 vmc [expr {$xc2 + 2}] [expr {[lindex $mcbox 3] + 2}]] {
+  pin $net m3 $x [expr {$y + ($y < 20 ? 0.3 : -0.3)}]
 }
 
 # OUTPUT
