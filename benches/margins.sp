@@ -1,0 +1,81 @@
+Operating margins: Vds over Vdsat of every saturated device, balanced and at both peaks
+.include cells/integrator.sp
+.include benches/lib/fixture.sp
+
+.param vdd=1.8
+
+vdd     vdd    0      {vdd}
+vcmr    vrs    0      0.6
+rcmr    vrs    vcmref 100
+xiref   vdd    iref   iref_mirror
+vtarget target 0      0
+vsig    sig    0      0
+xdrive  outp   outn   inp    inn    sig    target source_drive
+
+xdut    vdd    0      inp    inn    outp   outn   vcmref iref integrator
+xload   outp   outn   vrs    0      next_stage
+
+.control
+set num_threads=1
+
+* SATURATED DEVICES
+* Every MOSFET of bias, ota and cmfb but Mc (xmc), which is meant to sit in
+* triode as the compensation resistor.
+set devices = ( xbias.xmnb.msky130_fd_pr__nfet_01v8 xbias.xmnx.msky130_fd_pr__nfet_01v8 xbias.xmny.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpc0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt xbias.xmpc1.msky130_fd_pr__pfet_01v8_lvt xbias.xmnc0.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmn0.msky130_fd_pr__nfet_01v8 xbias.xmpr2.msky130_fd_pr__pfet_01v8_lvt xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xbias.xmnv.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminn.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8 xcore.xota.xmsinkn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcasnp.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xota.xmcasnn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcaspp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmcaspn.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xota.xmsrcp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmsrcn.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshn.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshr.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcn.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta2.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmtb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmcsa.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xcmfb.xmcsb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmmira.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt )
+
+* BALANCED AND BOTH PEAKS
+* The servo holds the differential output at 0 and at +/-0.5 V, so each
+* output reaches 0.35 and 0.85 V at a peak. Where the servo missed its target
+* the operating point is not the one asked for, and no figure is printed.
+set labels = ( bal hi lo )
+let index = 1
+foreach target 0 0.5 -0.5
+  set label = $labels[$&index]
+  let index = index + 1
+  alter vtarget dc = $target
+  op
+  echo "operating point $label"
+  print v(outp) v(outn)
+  let servo_miss = abs(v(outp) - v(outn) - $target)
+  if servo_miss > 1e-3
+    echo "margins: the servo missed its target at $label"
+    continue
+  end
+
+  let worst = 10
+  set worst_device = none
+  foreach device $devices
+    let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+    if margin < worst
+      let worst = margin
+      set worst_device = $device
+    end
+  end
+  let sat_margin_mv = worst*1000
+  print sat_margin_mv
+  echo "least margin at $label in $worst_device"
+
+  let tail_margin_v = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let icorr_ua = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  print tail_margin_v icorr_ua
+  let icorr_ua = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  print icorr_ua
+end
+.endc
+.end
