@@ -15,17 +15,17 @@ xminn   foldn vin   cs    cs   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=510 nf=51 ad=
 * FOLDING SINKS
 * 252 uA each at tt: 134 from the pair, 36 of correction, 82 for the cascode.
 * L = 2 because their gm is 2.4 times the pair's and their noise dominates.
-xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=603 nf=67 ad=88.74 as=88.74 pd=631.72 ps=631.72
-xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=603 nf=67 ad=88.74 as=88.74 pd=631.72 ps=631.72
+xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=576 nf=64 ad=83.52 as=86.13 pd=594.56 ps=613.14
+xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=576 nf=64 ad=83.52 as=86.13 pd=594.56 ps=613.14
 
 * NMOS CASCODES
-xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; density of the vbnc diode
-xmcasnn outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; density of the vbnc diode
+xmcasnn outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * PMOS CASCODES AND SOURCES
 * 87 uA, of which 5 feed the level shifter. The peak load current is about 20 uA.
-xmcaspp outp  vbpc  srcp  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmcaspn outn  vbpc  srcn  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmsrcp  srcp  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=170 nf=17 ad=26.1 as=26.1 pd=185.22 ps=185.22
-xmsrcn  srcn  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=170 nf=17 ad=26.1 as=26.1 pd=185.22 ps=185.22
+xmcaspp outp  vbpc  srcp  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmcaspn outn  vbpc  srcn  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmsrcp  srcp  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=130 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06
+xmsrcn  srcn  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=130 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06
 .ends ota
