@@ -37,8 +37,6 @@ foreach target 0 0.5 -0.5
   op
   echo "operating point $label"
   print v(outp) v(outn)
-  let icorr_ua = @m.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-  print icorr_ua
   alter @v.xtian.vinj[acmag] = 1
   alter @i.xtian.iinj[acmag] = 0
   ac dec 20 1 10g

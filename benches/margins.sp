@@ -22,32 +22,38 @@ set num_threads=1
 * Every MOSFET of bias, ota and cmfb but Mc (xmc), which is meant to sit in
 * triode as the compensation resistor.
 set devices = ( xbias.xmnb.msky130_fd_pr__nfet_01v8 xbias.xmnx.msky130_fd_pr__nfet_01v8 xbias.xmny.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpc0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt xbias.xmpc1.msky130_fd_pr__pfet_01v8_lvt xbias.xmnc0.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xbias.xmn0.msky130_fd_pr__nfet_01v8 xbias.xmpr2.msky130_fd_pr__pfet_01v8_lvt xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xbias.xmnv.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xbias.xmpc1.msky130_fd_pr__pfet_01v8_lvt xbias.xmnc0.msky130_fd_pr__nfet_01v8 xbias.xmn0.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmpr2.msky130_fd_pr__pfet_01v8_lvt xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt xbias.xmnv.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8 xcore.xota.xmsinkn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcasnp.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xota.xmcasnn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcaspp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmcaspn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xota.xmsrcp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmsrcn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshn.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshr.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcn.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta2.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmtb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmcsa.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xcore.xcmfb.xmcsb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmmira.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfcnb.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmta2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmtb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xcmfb.xmcsa.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmcsb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmmira.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt )
 
 * BALANCED AND BOTH PEAKS
 * The servo holds the differential output at 0 and at +/-0.5 V, so each
-* output reaches 0.35 and 0.85 V at a peak. Where the servo missed its target
-* the operating point is not the one asked for, and no figure is printed.
+* output reaches 0.35 and 0.85 V at a peak. Figures are printed only when
+* the servo met its target at all three points, because a missed target is
+* an operating point other than the one asked for.
 set labels = ( bal hi lo )
-let index = 1
+let sat_all = vector(3)
+let tail_all = vector(3)
+let icorrp_all = vector(3)
+let icorrn_all = vector(3)
+let rc_all = vector(3)
+let misses = 0
+let index = 0
 foreach target 0 0.5 -0.5
-  set label = $labels[$&index]
-  let index = index + 1
+  let position = index + 1
+  set label = $labels[$&position]
   alter vtarget dc = $target
   op
   echo "operating point $label"
@@ -55,7 +61,7 @@ foreach target 0 0.5 -0.5
   let servo_miss = abs(v(outp) - v(outn) - $target)
   if servo_miss > 1e-3
     echo "margins: the servo missed its target at $label"
-    continue
+    let misses = misses + 1
   end
 
   let worst = 10
@@ -67,15 +73,29 @@ foreach target 0 0.5 -0.5
       set worst_device = $device
     end
   end
-  let sat_margin_mv = worst*1000
-  print sat_margin_mv
   echo "least margin at $label in $worst_device"
+  let sat_all[index] = worst*1000
+  let tail_all[index] = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let icorrp_all[index] = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let icorrn_all[index] = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let rc_all[index] = 1e-3/@m.xdut.xcore.xcmfb.xmc.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let index = index + 1
+end
 
-  let tail_margin_v = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let icorr_ua = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  print tail_margin_v icorr_ua
-  let icorr_ua = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  print icorr_ua
+if misses > 0
+  echo "margins: no figures, the servo missed $&misses of 3 targets"
+else
+  let index = 0
+  while index < 3
+    let sat_margin_mv = sat_all[index]
+    let tail_margin_v = tail_all[index]
+    let icorr_ua = icorrp_all[index]
+    print sat_margin_mv tail_margin_v icorr_ua
+    let icorr_ua = icorrn_all[index]
+    let mc_kohm = rc_all[index]
+    print icorr_ua mc_kohm
+    let index = index + 1
+  end
 end
 .endc
 .end

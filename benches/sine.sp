@@ -49,9 +49,10 @@ alter vamp dc = $&amp_in_v
 alter vphase dc = $&phase_in
 
 * TRANSIENT
-* The lossy integrator's own pole (DC gain about 55 into the next stage)
-* decays with about 5 us, so the last two of twelve periods are measured.
-tran 1n 12u 0 1n
+* The signal shifts the differential DC level a little, and the lossy
+* integrator (DC gain about 55 into the next stage) settles to it with about
+* 5 us, so the last two of thirty periods are measured.
+tran 1n 30u 0 1n
 linearize v(outp) v(outn) v(vrs) v(xdrive.inps) v(xdrive.inns)
 let outp = v(outp)
 let outn = v(outn)

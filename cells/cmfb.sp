@@ -13,12 +13,13 @@ xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
 * DC current through its source impedance. These devices move 3 to 5 percent
-* per volt of Vds, so the copy's drain is held near the reference sink's Vds
-* by a cascode whose gate sits at the pair's source level (refs plus a Vsg),
-* and the PMOS mirror is L = 12 because its output sits 0.2 to 0.9 V below
-* its diode.
+* per volt of Vds. The copy's drain is therefore held near the reference
+* sink's Vds by a cascode split in two, gates on the midpoints of the two
+* pairs (refs plus a Vsg), whose swings cancel. The PMOS mirror is L = 12
+* because its output sits 0.2 to 0.9 V below its diode.
 xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
-xmfcn   fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 

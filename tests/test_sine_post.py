@@ -114,6 +114,20 @@ def test_offset_and_common_mode_ripple(tmp_path, capsys):
     assert result["thd_dbc"] < -150
 
 
+@pytest.mark.parametrize("slope", [0.2e-3, -0.2e-3])
+def test_drift_of_the_mean_across_the_window(tmp_path, capsys, slope):
+    # A differential ramp of 0.2 mV per microsecond moves the mean by 0.2 mV a period
+    dm = lambda t: cosine(0.5, degrees=90)(t) + slope * t / 1e-6
+    result = figures(capsys, write_record(tmp_path / "sine.dat", dm=dm))
+    assert result["dm_drift_mv"] == pytest.approx(slope * 1e3, rel=1e-3)
+
+
+def test_settled_record_has_no_drift(tmp_path, capsys):
+    dm = lambda t: cosine(0.5, degrees=90)(t) + 3e-3
+    result = figures(capsys, write_record(tmp_path / "sine.dat", dm=dm, periods=2.3, points=237.3))
+    assert result["dm_drift_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
 def test_window_not_on_a_sample(tmp_path, capsys):
     # 2.3 periods of 237.3 points: the window start falls between samples
     dm = lambda t: cosine(0.5, degrees=92)(t) + cosine(0.5e-3, 2)(t)
@@ -196,4 +210,5 @@ def test_command_line_exit_status(tmp_path):
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert run.returncode == 0, run.stderr
     assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == [
-        "cm_error_mv", "thd_dbc", "phase_error_deg", "out_vpp", "amp_error_pct", "dm_mean_mv", "cm_2f_mv"]
+        "cm_error_mv", "thd_dbc", "phase_error_deg", "out_vpp", "amp_error_pct", "dm_mean_mv", "cm_2f_mv",
+        "dm_drift_mv"]

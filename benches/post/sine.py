@@ -62,6 +62,14 @@ def harmonic(time, signal, frequency, k):
     return value if k == 0 else 2 * value
 
 
+def mean_between(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, signal)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([edges[0]], signal[inside], [edges[1]]))
+    return np.trapezoid(values, span) / (stop - start)
+
+
 def wrap(degrees):
     return -((180 - degrees) % 360 - 180)
 
@@ -74,8 +82,8 @@ def main(argv=None):
     parser.add_argument("--target-vpp", type=float, default=1.0, help="intended differential output in Vpp")
     parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted in the THD")
     args = parser.parse_args(argv)
-    if args.freq <= 0 or args.periods < 1 or args.target_vpp <= 0 or args.harmonics < 2:
-        fail("--freq and --target-vpp must be positive, --periods at least 1, --harmonics at least 2")
+    if args.freq <= 0 or args.periods < 2 or args.target_vpp <= 0 or args.harmonics < 2:
+        fail("--freq and --target-vpp must be positive, --periods at least 2, --harmonics at least 2")
 
     record = read_record(args.file)
     part, points = window(record, args.freq, args.periods)
@@ -96,6 +104,13 @@ def main(argv=None):
     distortion = np.sqrt(sum(abs(spectrum[k]) ** 2 for k in range(2, args.harmonics + 1)))
     thd = 20 * np.log10(max(distortion / abs(fundamental), 1e-15))
 
+    # DRIFT
+    # Mean differential output of the last period less that of the one before,
+    # so a slow mode still decaying in the window shows up.
+    split = time[-1] - 1 / args.freq
+    drift = (mean_between(time, differential, split, time[-1])
+             - mean_between(time, differential, split - 1 / args.freq, split))
+
     # FIGURES
     out_vpp = 2 * abs(fundamental)
     figures = {
@@ -106,6 +121,7 @@ def main(argv=None):
         "amp_error_pct": 100 * (out_vpp - args.target_vpp) / args.target_vpp,
         "dm_mean_mv": 1e3 * harmonic(time, differential, args.freq, 0).real,
         "cm_2f_mv": 1e3 * abs(harmonic(time, common, args.freq, 2)),
+        "dm_drift_mv": 1e3 * drift,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
