@@ -18,7 +18,8 @@ array set size {
   xmshn   {nfet_01v8 15.5 4 2}
   xmshr   {nfet_01v8 15.5 4 2}
   xmshc   {nfet_01v8 15.5 4 2}
-  xmfcn   {nfet_01v8_lvt 8 1 1}
+  xmfcna  {nfet_01v8_lvt 4 1 1}
+  xmfcnb  {nfet_01v8_lvt 4 1 1}
   xmfdio  {pfet_01v8_lvt 84 12 12}
   xmfeed  {pfet_01v8_lvt 84 12 12}
   xmta1   {pfet_01v8_lvt 28 4 4}
@@ -447,7 +448,7 @@ set cnbox [group p vss $xc1 0 {
   shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDBBDCA} {outps refs vss fcopy outns} {vbn} vss}
   sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA} {fa vss fb} {vbn} vss}
   casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
-  fcn {{{xmfcn wa fcopy fdiode}} {A} {fdiode fcopy vss} {wa} vss}
+  fcn {{{xmfcna wa fcopy fdiode} {xmfcnb wb fcopy fdiode}} {AB} {fdiode fcopy vss} {wa wb} vss}
 } box]
 
 set resbox [resistors [expr {$xc1 - 24 * 1.89}] [expr {[lindex $cnbox 3] + 18.5}] {
@@ -505,37 +506,48 @@ proc pad {name end} {
 lassign $cnbox - c1 - c2
 lassign $resring - r1 - r2
 lassign $cpbox - p1 - p2
-set cell 0.5
+lassign $box(stage2) - s1 - s2
+set low [expr {$r1 + 1.1}]
+set band [expr {$r1 + 1.6}]
+set ycmg [expr {($s1 + $s2) / 2.0}]
+set yvbp [expr {max([lindex $box(tails) 3], $pb) + 1}]
+set yvbn [expr {[lindex $box(sink) 3] - 0.2}]
+set ycasc [expr {[lindex $box(casc) 3] - 0.2}]
+
+# Narrow rows of the first column: one net a slot, 0.8 um apart.
+proc slot {i} {return [expr {$::xc1 - 4 + 0.8 * $i}]}
 foreach {net x y1 y2} [list \
-    wa 156.0 40 46.3 \
-    ma 156.8 20 [lindex $box(mirror) 3] \
-    cmb 157.6 20 [lindex $box(mirror) 3] \
-    fdiode 158.4 30 [lindex $box(feed) 3] \
-    fa 159.2 $c1 53.3 \
-    vss 160.0 $c1 $r2 \
-    fb 160.8 $c1 54.3 \
-    fcopy 161.6 $c1 $c2 \
-    vbnc 162.4 28 32.3 \
-    vdd 159.2 [lindex $box(feed) 1] $p2 \
-    vbn 150 $c1 22.3 \
-    outps 130 $c1 50.3 \
-    outns 190 $c1 51.3 \
-    vbp 113 [lindex $box(tails) 1] 95.3 \
-    outp [pad xrshp a] 27.7 56.3 \
-    outps [pad xrshp b] 49.7 $r2 \
-    outn [pad xrshn a] 26.2 57.8 \
-    outns [pad xrshn b] 50.7 $r2 \
-    sa1 [pad xrdega1 a] 45.5 [lindex $box(tails) 3] \
-    wa [pad xrdega1 b] 45.7 $r2 \
-    sa2 [pad xrdega2 b] 45.5 [lindex $box(tails) 3] \
-    vdd [pad xrmira a] 45.5 [lindex $box(tails) 3] \
-    pma [pad xrmira b] 70 [lindex $box(mirror) 3] \
-    pmb [pad xrmirb a] 45.5 [lindex $box(mirror) 3] \
-    vdd [pad xrmirb b] 70 [lindex $box(tails) 3] \
-    vcmref [pad xrshr a] 45.5 [lindex $box(feed) 3] \
+    wa [slot 0] [lindex $box(fcn) 1] [expr {$band + 0.3}] \
+    ma [slot 1] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
+    cmb [slot 2] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
+    fdiode [slot 3] [lindex $box(fcn) 1] [lindex $box(feed) 3] \
+    fa [slot 4] $c1 [expr {$band + 7.3}] \
+    vss [slot 5] $c1 $r2 \
+    fb [slot 6] $c1 [expr {$band + 8.3}] \
+    fcopy [slot 7] $c1 $c2 \
+    vbnc [slot 8] [lindex $box(casc) 1] [expr {$ycasc + 0.3}] \
+    wb [slot 9] [lindex $box(fcn) 1] [expr {$band + 0.3}] \
+    vdd [slot 4] [lindex $box(feed) 1] $p2 \
+    vbn [expr {$xc1 - 10}] $c1 [expr {$yvbn + 0.3}] \
+    outps [expr {$xc1 - 30}] $c1 [expr {$band + 4.3}] \
+    outns [expr {$xc1 + 30}] $c1 [expr {$band + 5.3}] \
+    vbp [expr {$xc1 - 47}] [lindex $box(tails) 1] [expr {$yvbp + 0.3}] \
+    outp [pad xrshp a] 27.7 [expr {$band + 10.3}] \
+    outps [pad xrshp b] [expr {$band + 3.7}] $r2 \
+    outn [pad xrshn a] 26.2 [expr {$band + 11.8}] \
+    outns [pad xrshn b] [expr {$band + 4.7}] $r2 \
+    sa1 [pad xrdega1 a] $low [lindex $box(tails) 3] \
+    wa [pad xrdega1 b] [expr {$band - 0.3}] $r2 \
+    wb [pad xrdegb1 b] [expr {$band - 0.3}] $r2 \
+    sa2 [pad xrdega2 b] $low [lindex $box(tails) 3] \
+    vdd [pad xrmira a] $low [lindex $box(tails) 3] \
+    pma [pad xrmira b] [expr {$r2 - 5}] [lindex $box(mirror) 3] \
+    pmb [pad xrmirb a] $low [lindex $box(mirror) 3] \
+    vdd [pad xrmirb b] [expr {$r2 - 5}] [lindex $box(tails) 3] \
+    vcmref [pad xrshr a] $low [lindex $box(feed) 3] \
     refs [pad xrshr b] $c1 $r2 \
-    sb1 [pad xrdegb1 a] 45.5 [lindex $box(tails) 3] \
-    sb2 [pad xrdegb2 b] 45.5 [lindex $box(tails) 3]] {
+    sb1 [pad xrdegb1 a] $low [lindex $box(tails) 3] \
+    sb2 [pad xrdegb2 b] $low [lindex $box(tails) 3]] {
   trunk $net $x $y1 $y2
 }
 
@@ -554,31 +566,32 @@ lassign [lindex $cappoints] xccp yccp xccn yccn
 trunk outp $xccp [expr {$yccp - 0.2}] 28.3
 trunk outn $xccn [expr {$yccn - 0.2}] 26.8
 trunk cc $xc2 21 [lindex $box(mc) 3]
-trunk cmg [expr {$xc2 + 1}] [lindex $mcbox 1] 100.3
+trunk cmg [expr {$xc2 + 1}] [lindex $mcbox 1] [expr {$ycmg + 0.3}]
 trunk vmc [expr {$xc2 + 2}] [lindex $box(mc) 1] [expr {[lindex $mcbox 3] + 2}]
 
 # LINKS
 foreach {net y x1 x2} [list \
-    vss 12 [expr {$xc + 9}] 160.0 \
-    vbn 22 [expr {$xc - 11}] 150 \
-    vbnc 32 [expr {$xc + 11}] 162.4 \
-    outp 56 [expr {$xc - 5}] [pad xrshp a] \
-    outn 57.5 [expr {$xc + 5}] [pad xrshn a] \
+    vss 12 [expr {$xc + 9}] [slot 5] \
+    vbn $yvbn [expr {$xc - 11}] [expr {$xc1 - 10}] \
+    vbnc $ycasc [expr {$xc + 11}] [slot 8] \
+    outp [expr {$band + 10}] [expr {$xc - 5}] [pad xrshp a] \
+    outn [expr {$band + 11.5}] [expr {$xc + 5}] [pad xrshn a] \
     outp 28 [pad xrshp a] $xccp \
     outn 26.5 [pad xrshn a] $xccn \
-    wa 46 [pad xrdega1 b] 156.0 \
-    outps 50 [pad xrshp b] [expr {$qa + 10}] \
-    outns 51 [pad xrshn b] [expr {$qb + 10}] \
-    refs 52 [pad xrshr b] [expr {$qb + 10}] \
-    fa 53 159.2 [expr {$qb + 10}] \
-    fb 54 160.8 [expr {$qb + 10}] \
-    sa1 55 [pad xrdega1 a] [expr {$qa + 10}] \
-    sa2 56 [pad xrdega2 b] [expr {$qa + 10}] \
-    sb1 57 [pad xrdegb1 a] [expr {$qb + 10}] \
-    sb2 58 [pad xrdegb2 b] [expr {$qb + 10}] \
-    vbp 95 [expr {$xc + 11}] 113 \
-    cmg 100 [expr {$xc - 1.5}] [expr {$xc2 + 1}] \
-    vdd [expr {$p2 - 1.2}] [expr {$xc + 9}] 159.2] {
+    wa $band [pad xrdega1 b] [slot 0] \
+    wb $band [slot 9] [pad xrdegb1 b] \
+    outps [expr {$band + 4}] [pad xrshp b] [expr {$qa + 10}] \
+    outns [expr {$band + 5}] [pad xrshn b] [expr {$qb + 10}] \
+    refs [expr {$band + 6}] [pad xrshr b] [expr {$qb + 10}] \
+    fa [expr {$band + 7}] [slot 4] [expr {$qb + 10}] \
+    fb [expr {$band + 8}] [slot 6] [expr {$qb + 10}] \
+    sa1 [expr {$band + 9}] [pad xrdega1 a] [expr {$qa + 10}] \
+    sa2 [expr {$band + 10}] [pad xrdega2 b] [expr {$qa + 10}] \
+    sb1 [expr {$band + 11}] [pad xrdegb1 a] [expr {$qb + 10}] \
+    sb2 [expr {$band + 12}] [pad xrdegb2 b] [expr {$qb + 10}] \
+    vbp $yvbp [expr {$xc + 11}] [expr {$xc1 - 47}] \
+    cmg $ycmg [expr {$xc - 1.5}] [expr {$xc2 + 1}] \
+    vdd [expr {$p2 - 1.2}] [expr {$xc + 9}] [slot 4]] {
   hbus $net $y $x1 $x2
 }
 
