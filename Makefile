@@ -1,5 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -10,12 +12,14 @@ CONFIG := signoff/integrator.toml
 SIGNOFF_FILES := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_FILES))
 LOG_DIR := build/logs
+LAYOUT_DIR := build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # signoff sim names its folder after the configuration's name key, which
 # defaults to the file name. A name key in integrator.toml moves this path.
 SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 
-.PHONY: sim check signoff build test clean crossings
+.PHONY: sim check signoff build layout layout-png test clean crossings
 
 # MAIN JOB
 sim:
@@ -86,7 +90,39 @@ build:
 	  $(SIGNOFF) validate $$file
 	done
 
-test: build check signoff
+# LAYOUT
+# Magic returns 0 after a script error, so the log and the written views
+# are checked instead.
+layout:
+	@if [ ! -f "$(MAGICRC)" ]; then
+	  echo "make layout: no Magic setup for sky130A under PDK_ROOT ($(PDK_ROOT))" >&2
+	  exit 1
+	fi
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LOG_DIR)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > $(LOG_DIR)/layout.log 2>&1
+	if grep -q "Error" $(LOG_DIR)/layout.log; then
+	  grep "Error" $(LOG_DIR)/layout.log >&2
+	  echo "make layout: layout/ota_core.tcl failed, see $(LOG_DIR)/layout.log" >&2
+	  exit 1
+	fi
+	for view in ota_core.mag ota_core.gds; do
+	  if [ ! -s $(LAYOUT_DIR)/$$view ]; then
+	    echo "make layout: $(LAYOUT_DIR)/$$view was not written" >&2
+	    exit 1
+	  fi
+	done
+	echo "make layout: wrote $(LAYOUT_DIR)/ota_core.mag and ota_core.gds"
+
+# Outside CI: the picture of the drawn core in doc/.
+layout-png: layout
+	@if [ -z "$(KLAYOUT_PYTHON)" ]; then
+	  echo "make layout-png: PYTHON_EXE, the Python with the klayout module, is not set" >&2
+	  exit 1
+	fi
+	$(KLAYOUT_PYTHON) layout/plot_layout.py --gds $(LAYOUT_DIR)/ota_core.gds --out doc/ota_core_layout.png
+
+test: build check layout signoff
 
 clean:
 	rm -rf build

@@ -58,10 +58,8 @@ array set size {
 drc off
 units microns
 snap internal
-set out [lindex $argv end]
-if {![file isdirectory $out]} {set out build/layout}
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 cellname rename (UNNAMED) ota_core
 load ota_core
 
@@ -608,4 +606,5 @@ foreach {net x y} [list vip [expr {$xc - 1.5}] [lindex $box(pair) 3] vin [expr {
 # OUTPUT
 select top cell
 writeall force
+gds write ota_core
 quit -noprompt
