@@ -74,7 +74,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {cut x y} {
-  lassign [dict get {via1 {m1 m2 0.13} via2 {m2 m3 0.14} via3 {m3 m4 0.16} mcon {li m1 0.085}} $cut] lower upper half
+  lassign [dict get {via1 {m1 m2 0.13} via2 {m2 m3 0.14} via3 {m3 m4 0.16}} $cut] lower upper half
   set pad [expr {$half + 0.06}]
   rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
   rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
@@ -183,7 +183,8 @@ proc tapline {type net x1 x2 y} {
 # counted from the left, inner nets to the odd ones. A dummy is
 # {"" tie tie tie nf}, its gate strapped to its own stripes. Source and drain
 # straps are metal2 across the row, over the diffusion where it is wide
-# enough and below it otherwise. Gate buses run above the gate contacts.
+# enough and below it otherwise. Signal straps are kept to 0.5 um, because
+# they cross every stripe of the row. Gate buses run above the gate contacts.
 proc row {model wf l x0 yb units nets gates} {
   set p [expr {$l + 0.29}]
   set gtp [expr {[string match pfet* $model] ? 0.32 : 0.275}]
@@ -249,7 +250,8 @@ proc row {model wf l x0 yb units nets gates} {
   set x1 [expr {min($x0 - 0.3, $::span(x1))}]
   set x2 [expr {max($x - 0.41, $::span(x2))}]
   foreach net $nets {
-    strap $net m2 $x1 [expr {$ys($net) - $hs / 2.0}] $x2 [expr {$ys($net) + $hs / 2.0}]
+    set h [expr {$net in {vdd vss cs} ? $hs : min($hs, 0.5)}]
+    strap $net m2 $x1 [expr {$ys($net) - $h / 2.0}] $x2 [expr {$ys($net) + $h / 2.0}]
   }
   foreach net $gates {
     strap $net m2 $x1 [expr {$ybus($net) - 0.2}] $x2 [expr {$ybus($net) + 0.2}]
@@ -594,13 +596,23 @@ foreach {net y x1 x2} [list \
 }
 
 # PORTS
-foreach {net x y} [list vip [expr {$xc - 1.5}] [lindex $box(pair) 3] vin [expr {$xc + 1.5}] [lindex $box(pair) 3] \
-    vdd [expr {$xc - 9}] $pt vss [expr {$xc - 9}] $nb vbp [expr {$xc + 11}] $pt vbpc [expr {$xc - 11}] $pt \
-    vbn [expr {$xc - 11}] $nb vbnc [expr {$xc + 11}] $nb \
-    outp [expr {$xc - 5}] [lindex $box(casp) 3] outn [expr {$xc + 5}] [lindex $box(casp) 3] \
-    vcmref [pad xrshr a] [lindex $box(feed) 3] cmb 157.6 [lindex $box(mirror) 3] \
-    cmg [expr {$xc2 + 1}] 100 vmc [expr {$xc2 + 2}] [expr {[lindex $mcbox 3] + 2}]] {
-  pin $net m3 $x [expr {$y + ($y < 20 ? 0.3 : -0.3)}]
+# In the order of the schematic's subcircuit line.
+foreach {net x y} [list \
+    vdd [expr {$xc - 9}] [expr {$pt - 0.3}] \
+    vss [expr {$xc - 9}] [expr {$nb + 0.3}] \
+    vip [expr {$xc - 1.5}] [expr {[lindex $box(pair) 3] - 0.3}] \
+    vin [expr {$xc + 1.5}] [expr {[lindex $box(pair) 3] - 0.3}] \
+    outp [expr {$xc - 5}] [expr {[lindex $box(casp) 3] - 0.3}] \
+    outn [expr {$xc + 5}] [expr {[lindex $box(casp) 3] - 0.3}] \
+    vcmref [pad xrshr a] [expr {[lindex $box(feed) 3] - 0.3}] \
+    cmb [slot 2] [expr {[lindex $box(mirror) 3] - 0.3}] \
+    cmg [expr {$xc2 + 1}] [expr {$ycmg - 0.3}] \
+    vbp [expr {$xc + 11}] [expr {$pt - 0.3}] \
+    vbpc [expr {$xc - 11}] [expr {$pt - 0.3}] \
+    vbnc [expr {$xc + 11}] [expr {$nb + 0.3}] \
+    vbn [expr {$xc - 11}] [expr {$nb + 0.3}] \
+    vmc [expr {$xc2 + 2}] [expr {[lindex $mcbox 3] + 1.7}]] {
+  pin $net m3 $x $y
 }
 
 # OUTPUT
