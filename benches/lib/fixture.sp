@@ -25,13 +25,14 @@ cln     outn  vss   2p
 * sig is the differential source voltage. The servo stands in for the
 * modulator's DC loop and holds the differential output at the target. Its
 * time constant is over 1 ms, hundreds of times any run, so it cancels only
-* the offset at the operating point. The 1 MOhm leak limits its DC gain to
-* 8e6, because with an ideal integrator the operating point at a peak can
-* stall on a singular matrix once the outputs rail during gmin stepping.
+* the offset at the operating point. The 125 Ohm leak limits its DC gain to
+* 1000, which leaves 0.01 mV of error at a peak. With a higher gain the
+* operating point at a peak stalls on a singular matrix, or lands on a railed
+* solution, once the outputs rail during gmin stepping.
 .subckt source_drive outp outn inp inn sig target
 bservo  0     servo  i = 8*(v(outp) - v(outn) - v(target))
 cservo  servo 0      1
-rservo  servo 0      1meg
+rservo  servo 0      125
 bsp     inps  0      v = 0.6 + 0.5*(v(sig) + v(servo))
 bsn     inns  0      v = 0.6 - 0.5*(v(sig) + v(servo))
 rsp     inps  inp    500
