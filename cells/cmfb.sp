@@ -2,13 +2,14 @@
 .subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbpc vbnc vbn vmc
 
 * LEVEL SHIFTERS
-* Three identical 0.15 V shifters.
+* Three identical 0.15 V shifters. The sinks are L = 8 for matching, because
+* a shifter's current error appears in full as common-mode offset.
 xrshp   outp    outps   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
-xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
+xmshp   outps   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 xrshn   outn    outns   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
-xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
+xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po_1p41 l=128.79
-xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
+xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
@@ -17,7 +18,7 @@ xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2
 * sink's Vds by a cascode split in two, gates on the midpoints of the two
 * pairs (refs plus a Vsg), whose swings cancel. The PMOS mirror is L = 12
 * because its output sits 0.2 to 0.9 V below its diode.
-xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
+xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
@@ -30,16 +31,16 @@ xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad
 * its own source, because a common well adds body effect that doubles the
 * 2 MHz common-mode line, so the pair is drawn as a cross-quad of four wells.
 * The resistor is split at its midpoint, the pair's mean source level.
-xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xrdega1 sa1     wa      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xrdega2 wa      sa2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xma1    fa      outps   sa1  sa1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xma2    fb      refs    sa2  sa2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * DDA PAIR B, OUTN AGAINST REFERENCE
-xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xrdegb1 sb1     wb      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xrdegb2 wb      sb2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -48,8 +49,8 @@ xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 * STAGE-1 SINKS AND CASCODES
 * The sinks hold the matching area, because 1 nA here is 21 uV of common-mode
 * error at Gm1 = 47 uS. Each carries about 2.5 tail currents.
-xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=68 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=68 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
 xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
