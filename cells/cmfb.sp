@@ -19,8 +19,8 @@ xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 
 * pairs (refs plus a Vsg), whose swings cancel. The PMOS mirror is L = 12
 * because its output sits 0.2 to 0.9 V below its diode.
 xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 
