@@ -2,36 +2,36 @@
 # Copied from cells/ota.sp and cells/cmfb.sp: model, total w, l, nf.
 # A resistor has its w and l, a capacitor its w and l.
 array set size {
-  xmtail  {pfet_01v8_lvt 700 2 70}
-  xminp   {pfet_01v8_lvt 320 0.5 32}
-  xminn   {pfet_01v8_lvt 320 0.5 32}
-  xmsinkp {nfet_01v8 500 2 50}
-  xmsinkn {nfet_01v8 500 2 50}
-  xmcasnp {nfet_01v8 50 0.5 10}
-  xmcasnn {nfet_01v8 50 0.5 10}
-  xmcaspp {pfet_01v8_lvt 100 0.5 10}
-  xmcaspn {pfet_01v8_lvt 100 0.5 10}
-  xmsrcp  {pfet_01v8_lvt 240 2 24}
-  xmsrcn  {pfet_01v8_lvt 240 2 24}
+  xmtail  {pfet_01v8_lvt 1200 2 120}
+  xminp   {pfet_01v8_lvt 480 0.5 48}
+  xminn   {pfet_01v8_lvt 480 0.5 48}
+  xmsinkp {nfet_01v8 640 2 64}
+  xmsinkn {nfet_01v8 640 2 64}
+  xmcasnp {nfet_01v8 32 0.5 8}
+  xmcasnn {nfet_01v8 32 0.5 8}
+  xmcaspp {pfet_01v8_lvt 64 0.5 8}
+  xmcaspn {pfet_01v8_lvt 64 0.5 8}
+  xmsrcp  {pfet_01v8_lvt 160 2 16}
+  xmsrcn  {pfet_01v8_lvt 160 2 16}
 
-  xmshp   {nfet_01v8 15.5 4 2}
-  xmshn   {nfet_01v8 15.5 4 2}
-  xmshr   {nfet_01v8 15.5 4 2}
-  xmshc   {nfet_01v8 15.5 4 2}
-  xmfcna  {nfet_01v8_lvt 4 1 1}
-  xmfcnb  {nfet_01v8_lvt 4 1 1}
+  xmshp   {nfet_01v8 26 8 4}
+  xmshn   {nfet_01v8 26 8 4}
+  xmshr   {nfet_01v8 26 8 4}
+  xmshc   {nfet_01v8 26 8 4}
+  xmfcna  {nfet_01v8_lvt 7 1 1}
+  xmfcnb  {nfet_01v8_lvt 7 1 1}
   xmfdio  {pfet_01v8_lvt 84 12 12}
   xmfeed  {pfet_01v8_lvt 84 12 12}
-  xmta1   {pfet_01v8_lvt 28 4 4}
-  xmta2   {pfet_01v8_lvt 28 4 4}
-  xmtb1   {pfet_01v8_lvt 28 4 4}
-  xmtb2   {pfet_01v8_lvt 28 4 4}
+  xmta1   {pfet_01v8_lvt 64 8 8}
+  xmta2   {pfet_01v8_lvt 64 8 8}
+  xmtb1   {pfet_01v8_lvt 64 8 8}
+  xmtb2   {pfet_01v8_lvt 64 8 8}
   xma1    {pfet_01v8_lvt 40 1 4}
   xma2    {pfet_01v8_lvt 40 1 4}
   xmb1    {pfet_01v8_lvt 40 1 4}
   xmb2    {pfet_01v8_lvt 40 1 4}
-  xmsnka  {nfet_01v8 40 4 4}
-  xmsnkb  {nfet_01v8 40 4 4}
+  xmsnka  {nfet_01v8 68 8 8}
+  xmsnkb  {nfet_01v8 68 8 8}
   xmcsa   {nfet_01v8 2.5 0.5 1}
   xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
@@ -402,10 +402,10 @@ proc capacitors {xc yc left right bottom} {
 # own well at cs, then stage-2 sources, PMOS cascodes, sources and tail in
 # the vdd well. The stage-2 sources sit here, next to the folding nodes.
 set dummies 0
-set xc 48
+set xc 46
 
 set nbox [group p vss $xc 0 {
-  sinks {{{xmsinkp vbn vss foldp} {xmsinkn vbn vss foldn}} {ABABA BABAB ABABA BABAB} {foldp vss foldn} {vbn} vss}
+  sinks {{{xmsinkp vbn vss foldp} {xmsinkn vbn vss foldn}} {ABAB BABA ABAB BABA} {foldp vss foldn} {vbn} vss}
   casn {{{xmcasnp vbnc foldp outp} {xmcasnn vbnc foldn outn}} {ABBA} {outp foldp vss foldn outn} {vbnc} vss}
 } box]
 set pairbox [group n cs $xc [expr {[lindex $nbox 3] + 3.5}] {
@@ -415,7 +415,7 @@ set pbox [group n vdd $xc [expr {[lindex $pairbox 3] + 3.5}] {
   stage2 {{{xm2p cmg vdd foldp} {xm2n cmg vdd foldn}} {ABBA} {foldp vdd foldn} {cmg} vdd}
   casp {{{xmcaspp vbpc srcp outp} {xmcaspn vbpc srcn outn}} {ABBA} {outp srcp vdd srcn outn} {vbpc} vdd}
   src {{{xmsrcp vbp vdd srcp} {xmsrcn vbp vdd srcn}} {ABAB BABA} {srcp vdd srcn} {vbp} vdd}
-  tail {{{xmtail vbp vdd cs}} {AAAAA AAAAA} {vdd cs} {vbp} vdd}
+  tail {{{xmtail vbp vdd cs}} {AAAAA AAAAA AAAAA AAAAA} {vdd cs} {vbp} vdd}
 } box]
 
 # OTA TRUNKS
@@ -429,8 +429,8 @@ foreach {net dx y1 y2} [list \
     vdd -4 $pb $pt \
     vss -9 $nb $nt \
     vdd -9 $pb $pt \
-    vbn -11 $nb $nt \
-    vbpc -11 $pb $pt \
+    vbn -10 $nb $nt \
+    vbpc -10 $pb $pt \
     vip -1.5 [lindex $box(pair) 1] [lindex $box(pair) 3]] {
   trunk $net [expr {$xc + $dx}] $y1 $y2
   set mirror [string map {foldp foldn outp outn srcp srcn vbn vbnc vbpc vbp vip vin} $net]
@@ -441,39 +441,26 @@ lassign $box(stage2) - s1 - s2
 trunk cmg [expr {$xc - 1.5}] $s1 $s2
 
 # CMFB, FIRST COLUMN
-# Bottom to top: NMOS sinks and cascodes on vss, the resistor bank, then the
-# PMOS tails, reference mirror and stage-1 mirror on vdd.
-set xc1 160
+# Bottom to top: NMOS sinks and cascodes on vss, then the PMOS tails,
+# reference mirror and stage-1 mirror on vdd.
+set xc1 150
 set cnbox [group p vss $xc1 0 {
-  shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDBBDCA} {outps refs vss fcopy outns} {vbn} vss}
-  sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA} {fa vss fb} {vbn} vss}
+  shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDB BDCA} {outps refs vss fcopy outns} {vbn} vss 1}
+  sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA BAAB} {fa vss fb} {vbn} vss 1}
   casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
   fcn {{{xmfcna wa fcopy fdiode} {xmfcnb wb fcopy fdiode}} {AB} {fdiode fcopy vss} {wa wb} vss}
 } box]
-
-set resbox [resistors [expr {$xc1 - 24 * 1.89}] [expr {[lindex $cnbox 3] + 18.5}] {
-  xrshp 5 outp outps
-  xrshn 5 outn outns
-  xrdega1 5 sa1 wa
-  xrdega2 5 wa sa2
-  xrmira 7 vdd pma
-  xrmirb 7 pmb vdd
-  xrshr 5 vcmref refs
-  xrdegb1 5 sb1 wb
-  xrdegb2 5 wb sb2
-}]
-set resring [ring p vss {*}[grow $resbox 1.5]]
-
-set cpbox [group n vdd $xc1 [expr {[lindex $resring 3] + 3.5}] {
-  tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCDDCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd}
+set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
+  tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCD BADC CDAB DCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd 1}
   feed {{{xmfdio fdiode vdd fdiode} {xmfeed fdiode vdd vcmref}} {AB BA AB BA} {fdiode vdd vcmref} {fdiode} vdd 1}
   mirror {{{xmmira ma pma ma} {xmmirb ma pmb cmb}} {AB} {ma pma vdd pmb cmb} {ma} vdd}
 } box]
 
 # CMFB, SECOND COLUMN
-# Cc at the bottom, Mc in its well at cmg, then the two DDA pairs, each a
-# cross-quad of four wells that sit at their own device's source.
-set xc2 246
+# Bottom to top: Cc, Mc in its well at cmg, the two DDA pairs, each a
+# cross-quad of four wells that sit at their own device's source, a band of
+# links, then the resistor bank.
+set xc2 [expr {[lindex $cpbox 2] + 34}]
 set cappoints [capacitors $xc2 12 xccp xccn cc]
 set mcbox [group n cmg $xc2 33 {
   mc {{{xmc vmc cmg cc}} {A} {cc cmg} {vmc} cmg}
@@ -498,56 +485,63 @@ set quadb [quad $qb [expr {[lindex $mcbox 3] + 5}] {xmb1 outns sb1 fa} {xmb2 ref
 set q1 [lindex $quada 0 1]
 set q2 [lindex $quada 3 3]
 
+set band [expr {$q2 + 1.5}]
+set resbox [resistors [expr {$xc2 - 14 * 1.89}] [expr {$band + 40}] {
+  xrshp 3 outp outps
+  xrshn 3 outn outns
+  xrshr 3 vcmref refs
+  xrdega1 3 sa1 wa
+  xrdega2 3 wa sa2
+  xrdegb1 3 sb1 wb
+  xrdegb2 3 wb sb2
+  xrmira 4 vdd pma
+  xrmirb 4 pmb vdd
+}]
+set resring [ring p vss {*}[grow $resbox 1.5]]
 # CMFB TRUNKS
 proc pad {name end} {
   lassign $::pads($name) xa ya xb yb
   return [expr {$end eq "a" ? $xa : $xb}]
 }
 lassign $cnbox - c1 - c2
-lassign $resring - r1 - r2
 lassign $cpbox - p1 - p2
-lassign $box(stage2) - s1 - s2
-set low [expr {$r1 + 1.1}]
-set band [expr {$r1 + 1.6}]
+lassign $resring - r1 - r2
 set ycmg [expr {($s1 + $s2) / 2.0}]
 set yvbp [expr {max([lindex $box(tails) 3], $pb) + 1}]
 set yvbn [expr {[lindex $box(sink) 3] - 0.2}]
 set ycasc [expr {[lindex $box(casc) 3] - 0.2}]
+set yquad [expr {$q1 + 5}]
+proc level {i} {return [expr {$::band + $i}]}
 
-# Narrow rows of the first column: one net a slot, 0.8 um apart.
+# Narrow rows of the first column: one net a slot, 0.8 um apart. Long
+# trunks on the right of the column reach the second one.
 proc slot {i} {return [expr {$::xc1 - 4 + 0.8 * $i}]}
+proc long {i} {return [expr {$::xc1 + 36 + $i}]}
 foreach {net x y1 y2} [list \
-    wa [slot 0] [lindex $box(fcn) 1] [expr {$band + 0.3}] \
+    wa [slot 0] [lindex $box(fcn) 1] [expr {[level 5] + 0.3}] \
     ma [slot 1] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     cmb [slot 2] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     fdiode [slot 3] [lindex $box(fcn) 1] [lindex $box(feed) 3] \
-    fa [slot 4] $c1 [expr {$band + 7.3}] \
-    vss [slot 5] $c1 $r2 \
-    fb [slot 6] $c1 [expr {$band + 8.3}] \
+    fa [slot 4] $c1 [expr {$yquad + 3.3}] \
+    vss [slot 5] $c1 $c2 \
+    fb [slot 6] $c1 [expr {$yquad + 4.3}] \
     fcopy [slot 7] $c1 $c2 \
     vbnc [slot 8] [lindex $box(casc) 1] [expr {$ycasc + 0.3}] \
-    wb [slot 9] [lindex $box(fcn) 1] [expr {$band + 0.3}] \
+    wb [slot 9] [lindex $box(fcn) 1] [expr {[level 6] + 0.3}] \
     vdd [slot 4] [lindex $box(feed) 1] $p2 \
+    pma [expr {$xc1 - 8}] [expr {[level 13] - 0.3}] [lindex $box(mirror) 3] \
+    pmb [expr {$xc1 + 8}] [expr {[level 14] - 0.3}] [lindex $box(mirror) 3] \
     vbn [expr {$xc1 - 10}] $c1 [expr {$yvbn + 0.3}] \
-    outps [expr {$xc1 - 30}] $c1 [expr {$band + 4.3}] \
-    outns [expr {$xc1 + 30}] $c1 [expr {$band + 5.3}] \
-    vbp [expr {$xc1 - 47}] [lindex $box(tails) 1] [expr {$yvbp + 0.3}] \
-    outp [pad xrshp a] 27.7 [expr {$band + 10.3}] \
-    outps [pad xrshp b] [expr {$band + 3.7}] $r2 \
-    outn [pad xrshn a] 26.2 [expr {$band + 11.8}] \
-    outns [pad xrshn b] [expr {$band + 4.7}] $r2 \
-    sa1 [pad xrdega1 a] $low [lindex $box(tails) 3] \
-    wa [pad xrdega1 b] [expr {$band - 0.3}] $r2 \
-    wb [pad xrdegb1 b] [expr {$band - 0.3}] $r2 \
-    sa2 [pad xrdega2 b] $low [lindex $box(tails) 3] \
-    vdd [pad xrmira a] $low [lindex $box(tails) 3] \
-    pma [pad xrmira b] [expr {$r2 - 5}] [lindex $box(mirror) 3] \
-    pmb [pad xrmirb a] $low [lindex $box(mirror) 3] \
-    vdd [pad xrmirb b] [expr {$r2 - 5}] [lindex $box(tails) 3] \
-    vcmref [pad xrshr a] $low [lindex $box(feed) 3] \
-    refs [pad xrshr b] $c1 $r2 \
-    sb1 [pad xrdegb1 a] $low [lindex $box(tails) 3] \
-    sb2 [pad xrdegb2 b] $low [lindex $box(tails) 3]] {
+    vbp [expr {$xc1 - 43.5}] [lindex $box(tails) 1] [expr {$yvbp + 0.3}] \
+    outps [long 0] $c1 [expr {[level 2] + 0.3}] \
+    outns [long 1] $c1 [expr {[level 3] + 0.3}] \
+    refs [long 2] $c1 [expr {[level 4] + 0.3}] \
+    sa1 [long 3] [expr {$yquad + 4.7}] [lindex $box(tails) 3] \
+    sa2 [long 4] [expr {$yquad + 5.7}] [lindex $box(tails) 3] \
+    sb1 [long 5] [expr {$yquad + 6.7}] [lindex $box(tails) 3] \
+    sb2 [long 6] [expr {$yquad + 7.7}] [lindex $box(tails) 3] \
+    vdd [long 7] $p1 [lindex $box(feed) 3] \
+    vcmref [long 13] [expr {[level 11] - 0.3}] [lindex $box(feed) 3]] {
   trunk $net $x $y1 $y2
 }
 
@@ -562,7 +556,26 @@ foreach {xq d} [list $qa a $qb b] {
     }
   }
 }
-lassign [lindex $cappoints] xccp yccp xccn yccn
+
+# Resistor bank: each pad's trunk reaches its level in the band below.
+foreach {name end net i} {
+    xrshp a outp 0 xrshn a outn 1 xrshp b outps 2 xrshn b outns 3 xrshr b refs 4
+    xrdega1 b wa 5 xrdegb1 b wb 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
+    xrdegb2 b sb2 10 xrshr a vcmref 11 xrmira a vdd 12 xrmirb b vdd 12 xrmira b pma 13
+    xrmirb a pmb 14} {
+  lassign $pads($name) xa ya xb yb
+  set x [expr {$end eq "a" ? $xa : $xb}]
+  set y [expr {$end eq "a" ? $ya : $yb}]
+  trunk $net $x [expr {[level $i] - 0.3}] [expr {$y + 0.5}]
+}
+set xvss [expr {[lindex $resring 2] - 1.0}]
+trunk vss $xvss 29.5 $r2
+
+# Cc and Mc. Two trunks between the columns take the outputs down to Cc.
+lassign $cappoints xccp yccp xccn yccn
+set xcorner [expr {[lindex $cpbox 2] + 2}]
+trunk outp $xcorner 27.7 [expr {[level 0] + 0.3}]
+trunk outn [expr {$xcorner + 1.5}] 26.2 [expr {[level 1] + 0.3}]
 trunk outp $xccp [expr {$yccp - 0.2}] 28.3
 trunk outn $xccn [expr {$yccn - 0.2}] 26.8
 trunk cc $xc2 21 [lindex $box(mc) 3]
@@ -570,26 +583,39 @@ trunk cmg [expr {$xc2 + 1}] [lindex $mcbox 1] [expr {$ycmg + 0.3}]
 trunk vmc [expr {$xc2 + 2}] [lindex $box(mc) 1] [expr {[lindex $mcbox 3] + 2}]
 
 # LINKS
+set right [expr {$qb + 10}]
 foreach {net y x1 x2} [list \
     vss 12 [expr {$xc + 9}] [slot 5] \
-    vbn $yvbn [expr {$xc - 11}] [expr {$xc1 - 10}] \
-    vbnc $ycasc [expr {$xc + 11}] [slot 8] \
-    outp [expr {$band + 10}] [expr {$xc - 5}] [pad xrshp a] \
-    outn [expr {$band + 11.5}] [expr {$xc + 5}] [pad xrshn a] \
-    outp 28 [pad xrshp a] $xccp \
-    outn 26.5 [pad xrshn a] $xccn \
-    wa $band [pad xrdega1 b] [slot 0] \
-    wb $band [slot 9] [pad xrdegb1 b] \
-    outps [expr {$band + 4}] [pad xrshp b] [expr {$qa + 10}] \
-    outns [expr {$band + 5}] [pad xrshn b] [expr {$qb + 10}] \
-    refs [expr {$band + 6}] [pad xrshr b] [expr {$qb + 10}] \
-    fa [expr {$band + 7}] [slot 4] [expr {$qb + 10}] \
-    fb [expr {$band + 8}] [slot 6] [expr {$qb + 10}] \
-    sa1 [expr {$band + 9}] [pad xrdega1 a] [expr {$qa + 10}] \
-    sa2 [expr {$band + 10}] [pad xrdega2 b] [expr {$qa + 10}] \
-    sb1 [expr {$band + 11}] [pad xrdegb1 a] [expr {$qb + 10}] \
-    sb2 [expr {$band + 12}] [pad xrdegb2 b] [expr {$qb + 10}] \
-    vbp $yvbp [expr {$xc + 11}] [expr {$xc1 - 47}] \
+    vss 30 [slot 5] $xvss \
+    vbn $yvbn [expr {$xc - 10}] [expr {$xc1 - 10}] \
+    vbnc $ycasc [expr {$xc + 10}] [slot 8] \
+    outp 28 $xcorner $xccp \
+    outn 26.5 [expr {$xcorner + 1.5}] $xccn \
+    outps $yquad [long 0] [expr {$qa + 10}] \
+    outns [expr {$yquad + 1}] [long 1] $right \
+    refs [expr {$yquad + 2}] [long 2] $right \
+    fa [expr {$yquad + 3}] [slot 4] $right \
+    fb [expr {$yquad + 4}] [slot 6] $right \
+    sa1 [expr {$yquad + 5}] [long 3] [expr {$qa + 10}] \
+    sa2 [expr {$yquad + 6}] [long 4] [expr {$qa + 10}] \
+    sb1 [expr {$yquad + 7}] [long 5] $right \
+    sb2 [expr {$yquad + 8}] [long 6] $right \
+    outp [level 0] [expr {$xc - 5}] [pad xrshp a] \
+    outn [level 1] [expr {$xc + 5}] [pad xrshn a] \
+    outps [level 2] [long 0] [pad xrshp b] \
+    outns [level 3] [long 1] [pad xrshn b] \
+    refs [level 4] [long 2] [pad xrshr b] \
+    wa [level 5] [slot 0] [pad xrdega1 b] \
+    wb [level 6] [slot 9] [pad xrdegb1 b] \
+    sa1 [level 7] [long 3] [pad xrdega1 a] \
+    sa2 [level 8] [long 4] [pad xrdega2 b] \
+    sb1 [level 9] [long 5] [pad xrdegb1 a] \
+    sb2 [level 10] [long 6] [pad xrdegb2 b] \
+    vcmref [level 11] [long 13] [pad xrshr a] \
+    vdd [level 12] [long 7] [pad xrmirb b] \
+    pma [level 13] [expr {$xc1 - 8}] [pad xrmira b] \
+    pmb [level 14] [expr {$xc1 + 8}] [pad xrmirb a] \
+    vbp $yvbp [expr {$xc + 10}] [expr {$xc1 - 43.5}] \
     cmg $ycmg [expr {$xc - 1.5}] [expr {$xc2 + 1}] \
     vdd [expr {$p2 - 1.2}] [expr {$xc + 9}] [slot 4]] {
   hbus $net $y $x1 $x2
@@ -604,13 +630,13 @@ foreach {net x y} [list \
     vin [expr {$xc + 1.5}] [expr {[lindex $box(pair) 3] - 0.3}] \
     outp [expr {$xc - 5}] [expr {[lindex $box(casp) 3] - 0.3}] \
     outn [expr {$xc + 5}] [expr {[lindex $box(casp) 3] - 0.3}] \
-    vcmref [pad xrshr a] [expr {[lindex $box(feed) 3] - 0.3}] \
+    vcmref [long 13] [expr {[lindex $box(feed) 3] - 0.3}] \
     cmb [slot 2] [expr {[lindex $box(mirror) 3] - 0.3}] \
     cmg [expr {$xc2 + 1}] [expr {$ycmg - 0.3}] \
-    vbp [expr {$xc + 11}] [expr {$pt - 0.3}] \
-    vbpc [expr {$xc - 11}] [expr {$pt - 0.3}] \
-    vbnc [expr {$xc + 11}] [expr {$nb + 0.3}] \
-    vbn [expr {$xc - 11}] [expr {$nb + 0.3}] \
+    vbp [expr {$xc + 10}] [expr {$pt - 0.3}] \
+    vbpc [expr {$xc - 10}] [expr {$pt - 0.3}] \
+    vbnc [expr {$xc + 10}] [expr {$nb + 0.3}] \
+    vbn [expr {$xc - 10}] [expr {$nb + 0.3}] \
     vmc [expr {$xc2 + 2}] [expr {[lindex $mcbox 3] + 1.7}]] {
   pin $net m3 $x $y
 }
