@@ -487,9 +487,9 @@ set q2 [lindex $quada 3 3]
 
 set band [expr {$q2 + 1.5}]
 set resbox [resistors [expr {$xc2 - 14 * 1.89}] [expr {$band + 40}] {
-  xrshp 3 outp outps
-  xrshn 3 outn outns
-  xrshr 3 vcmref refs
+  xrshp 3 outps outp
+  xrshn 3 outns outn
+  xrshr 3 refs vcmref
   xrdega1 3 sa1 wa
   xrdega2 3 wa sa2
   xrdegb1 3 sb1 wb
@@ -559,9 +559,9 @@ foreach {xq d} [list $qa a $qb b] {
 
 # Resistor bank: each pad's trunk reaches its level in the band below.
 foreach {name end net i} {
-    xrshp a outp 0 xrshn a outn 1 xrshp b outps 2 xrshn b outns 3 xrshr b refs 4
+    xrshp b outp 0 xrshn b outn 1 xrshp a outps 2 xrshn a outns 3 xrshr a refs 4
     xrdega1 b wa 5 xrdegb1 b wb 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
-    xrdegb2 b sb2 10 xrshr a vcmref 11 xrmira a vdd 12 xrmirb b vdd 12 xrmira b pma 13
+    xrdegb2 b sb2 10 xrshr b vcmref 11 xrmira a vdd 12 xrmirb b vdd 12 xrmira b pma 13
     xrmirb a pmb 14} {
   lassign $pads($name) xa ya xb yb
   set x [expr {$end eq "a" ? $xa : $xb}]
@@ -600,18 +600,18 @@ foreach {net y x1 x2} [list \
     sa2 [expr {$yquad + 6}] [long 4] [expr {$qa + 10}] \
     sb1 [expr {$yquad + 7}] [long 5] $right \
     sb2 [expr {$yquad + 8}] [long 6] $right \
-    outp [level 0] [expr {$xc - 5}] [pad xrshp a] \
-    outn [level 1] [expr {$xc + 5}] [pad xrshn a] \
-    outps [level 2] [long 0] [pad xrshp b] \
-    outns [level 3] [long 1] [pad xrshn b] \
-    refs [level 4] [long 2] [pad xrshr b] \
+    outp [level 0] [expr {$xc - 5}] [pad xrshp b] \
+    outn [level 1] [expr {$xc + 5}] [pad xrshn b] \
+    outps [level 2] [long 0] [pad xrshp a] \
+    outns [level 3] [long 1] [pad xrshn a] \
+    refs [level 4] [long 2] [pad xrshr a] \
     wa [level 5] [slot 0] [pad xrdega1 b] \
     wb [level 6] [slot 9] [pad xrdegb1 b] \
     sa1 [level 7] [long 3] [pad xrdega1 a] \
     sa2 [level 8] [long 4] [pad xrdega2 b] \
     sb1 [level 9] [long 5] [pad xrdegb1 a] \
     sb2 [level 10] [long 6] [pad xrdegb2 b] \
-    vcmref [level 11] [long 13] [pad xrshr a] \
+    vcmref [level 11] [long 13] [pad xrshr b] \
     vdd [level 12] [long 7] [pad xrmirb b] \
     pma [level 13] [expr {$xc1 - 8}] [pad xrmira b] \
     pmb [level 14] [expr {$xc1 + 8}] [pad xrmirb a] \
