@@ -247,8 +247,8 @@ proc row {model wf l x0 yb units nets gates} {
     }
     set x [expr {$xc + $nf * $p / 2.0 + 0.855}]
   }
-  set x1 [expr {min($x0 - 0.3, $::span(x1))}]
-  set x2 [expr {max($x - 0.41, $::span(x2))}]
+  set x1 [expr {$x0 - 0.3}]
+  set x2 [expr {$x - 0.41}]
   foreach net $nets {
     set h [expr {$net in {vdd vss cs} ? $hs : min($hs, 0.5)}]
     strap $net m2 $x1 [expr {$ys($net) - $h / 2.0}] $x2 [expr {$ys($net) + $h / 2.0}]
@@ -310,11 +310,8 @@ proc matched {xc yb body devices patterns nets gates tie {dnf 2} {split 0}} {
 
 # Matched groups stacked from yb up in one tap ring of {type net}. Returns the
 # ring's outer box and stores each group's box in the array named by boxes.
-# Every strap spans at least xc +/- span/2, to meet the trunks there.
-proc group {type net xc yb specs boxes {span 0}} {
+proc group {type net xc yb specs boxes} {
   upvar 1 $boxes b
-  set ::span(x1) [expr {$xc - $span / 2.0}]
-  set ::span(x2) [expr {$xc + $span / 2.0}]
   set box {}
   foreach {name spec} $specs {
     if {$box ne ""} {
@@ -340,21 +337,31 @@ proc grow {box d} {
 # generator cell of nseg bars of l/nseg, joined in series by metal1 at
 # alternate ends; its first bar's bottom pad is net a and its last free pad
 # net b. A resistor whose a is the previous one's b starts at that pad's end
-# and is bridged to it. Returns the bank's box.
-proc resistors {x0 yc bank} {
+# and is bridged to it. A dummy bar ends the bank on each side, both its pads
+# on net dummy. Returns the bank's box.
+proc resbar {model w ls x yc net} {
+  place $model dummyres[incr ::dummies] $x $yc w $w l $ls nx 1 guard 0
+  set reach [expr {$ls / 2.0 - 0.08 + 1.08}]
+  set half [expr {$w / 2.0 - 0.05}]
+  foreach y [list [expr {$yc - $reach}] [expr {$yc + $reach}]] {
+    lappend ::straps [list $net m1 [expr {$x - $half}] [expr {$y - 1.0}] [expr {$x + $half}] [expr {$y + 1.0}]]
+  }
+}
+
+proc resistors {x0 yc bank dummy} {
   set x $x0
   set last ""
-  set flip 0
+  set side 0
   foreach {name nseg a b} $bank {
     lassign $::size($name) model w l
     set ls [expr {round($l / $nseg * 100) / 100.0}]
     set pitch [expr {$w + 0.48}]
+    if {$x == $x0} {resbar $model $w $ls [expr {$x - $pitch}] $yc $dummy}
     set xc [expr {$x + ($nseg - 1) * $pitch / 2.0}]
     place $model $name $xc $yc w $w l $ls nx $nseg guard 0
     set reach [expr {$ls / 2.0 - 0.08 + 1.08}]
     set half [expr {$w / 2.0 - 0.05}]
-    set flip [expr {$a eq $last ? !$flip : 0}]
-    set sign [expr {$flip ? -1 : 1}]
+    set sign [expr {$a eq $last ? -$side : 1}]
     if {$a eq $last} {
       set y [expr {$yc - $sign * $reach}]
       rect m1 [expr {$x - $pitch}] [expr {$y - 0.5}] $x [expr {$y + 0.5}]
@@ -364,26 +371,26 @@ proc resistors {x0 yc bank} {
       set y [expr {$k % 2 ? $yc - $sign * $reach : $yc + $sign * $reach}]
       rect m1 $xk [expr {$y - 0.5}] [expr {$xk + $pitch}] [expr {$y + 0.5}]
     }
+    set side [expr {$nseg % 2 ? $sign : -$sign}]
     set yfirst [expr {$yc - $sign * $reach}]
     set xlast [expr {$x + ($nseg - 1) * $pitch}]
-    set ylast [expr {$nseg % 2 ? $yc + $sign * $reach : $yc - $sign * $reach}]
+    set ylast [expr {$yc + $side * $reach}]
     lappend ::straps [list $a m1 [expr {$x - $half}] [expr {$yfirst - 1.0}] [expr {$x + $half}] [expr {$yfirst + 1.0}]]
     lappend ::straps [list $b m1 [expr {$xlast - $half}] [expr {$ylast - 1.0}] [expr {$xlast + $half}] [expr {$ylast + 1.0}]]
     set ::pads($name) [list $x $yfirst $xlast $ylast]
     set x [expr {$xlast + $pitch}]
     set last $b
-    if {$nseg % 2 == 0} {set flip [expr {!$flip}]}
   }
+  resbar $model $w $ls $x $yc $dummy
   set top [expr {$yc + $reach + 1.05}]
-  return [list [expr {$x0 - $pitch / 2.0}] [expr {2 * $yc - $top}] [expr {$x - $pitch / 2.0}] $top]
+  return [list [expr {$x0 - 1.5 * $pitch}] [expr {2 * $yc - $top}] [expr {$x + $pitch / 2.0}] $top]
 }
 
 # CAPACITORS
-# Two MIM capacitors side by side with their bottom plates joined in metal3
-# (net bottom). Each top plate is brought up in metal4 to a via onto metal3
-# 2.7 um above the plate, clear of the capm spacing rule; returns those two
-# points.
-proc capacitors {xc yc left right bottom} {
+# Two MIM capacitors side by side with their bottom plates joined in metal3.
+# Each top plate is brought up in metal4 to a via onto metal3 2.7 um above the
+# plate, clear of the capm spacing rule. Returns those two points.
+proc capacitors {xc yc left right} {
   set points {}
   foreach {name dx} [list $left -10.78 $right 10.78] {
     lassign $::size($name) model w l
@@ -461,7 +468,7 @@ set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
 # cross-quad of four wells that sit at their own device's source, a band of
 # links, then the resistor bank.
 set xc2 [expr {[lindex $cpbox 2] + 34}]
-set cappoints [capacitors $xc2 12 xccp xccn cc]
+set cappoints [capacitors $xc2 12 xccp xccn]
 set mcbox [group n cmg $xc2 33 {
   mc {{{xmc vmc cmg cc}} {A} {cc cmg} {vmc} cmg}
 } box]
@@ -496,8 +503,9 @@ set resbox [resistors [expr {$xc2 - 14 * 1.89}] [expr {$band + 40}] {
   xrdegb2 3 wb sb2
   xrmira 4 vdd pma
   xrmirb 4 pmb vdd
-}]
+} vss]
 set resring [ring p vss {*}[grow $resbox 1.5]]
+
 # CMFB TRUNKS
 proc pad {name end} {
   lassign $::pads($name) xa ya xb yb
@@ -568,8 +576,9 @@ foreach {name end net i} {
   set y [expr {$end eq "a" ? $ya : $yb}]
   trunk $net $x [expr {[level $i] - 0.3}] [expr {$y + 0.5}]
 }
-set xvss [expr {[lindex $resring 2] - 1.0}]
+set xvss [expr {[lindex $resbox 2] - 0.945}]
 trunk vss $xvss 29.5 $r2
+trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 $r2
 
 # Cc and Mc. Two trunks between the columns take the outputs down to Cc.
 lassign $cappoints xccp yccp xccn yccn
