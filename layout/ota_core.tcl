@@ -473,6 +473,8 @@ set mcbox [group n cmg $xc2 33 {
   mc {{{xmc vmc cmg cc}} {A} {cc cmg} {vmc} cmg}
 } box]
 
+# One DDA pair as a cross-quad, each unit in its own well and ring at its
+# source.
 proc quad {xc yb first second} {
   lassign $first name1 gate1 source1 drain1
   lassign $second name2 gate2 source2 drain2
