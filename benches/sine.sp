@@ -25,17 +25,16 @@ xload   outp   outn   vrs    0      next_stage
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(xdrive.inps) v(xdrive.inns) v(xdrive.servo) v(vrs) v(iref) v(sigac) v(xdut.xcore.xota.cs) i(vcmr)
+save v(vdd) v(outp) v(outn) v(xdrive.inps) v(xdrive.inns) v(xdrive.servo) v(vrs) v(iref) v(sigac) i(vcmr)
 
 * OPERATING POINT
 * The reference source sits behind 100 Ohm, so the current it delivers is
 * read from its branch and not from the voltage it holds.
 op
 let servo_t0_mv = v(xdrive.servo)*1000
-let tail_vds_v = v(vdd) - v(xdut.xcore.xota.cs)
 let iref_headroom_v = v(vdd) - v(iref)
 let vcmref_na = abs(i(vcmr))*1e9
-print servo_t0_mv tail_vds_v iref_headroom_v vcmref_na
+print servo_t0_mv iref_headroom_v vcmref_na
 
 * AMPLITUDE AND PHASE
 * The output must start at its zero crossing, so the source phase is 90

@@ -20,7 +20,7 @@ xload   outp   outn   vrs    0      next_stage
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(vrs) i(vdd) v(xdut.xcore.xota.cs)
+save v(vdd) v(outp) v(outn) v(vrs) i(vdd)
 tran 2n 20u 0 2n
 
 * SETTLING
@@ -36,10 +36,9 @@ else
   echo "startup: output common mode still out of the 5 mV band at 20 us"
 end
 
-* SETTLED SUPPLY CURRENT AND TAIL
+* SETTLED SUPPLY CURRENT
 meas tran idd_a avg i(vdd) from=15u to=20u
 let idd_ma = -idd_a*1000
-let tail_vds_v = v(vdd)[length(cm_err) - 1] - v(xdut.xcore.xota.cs)[length(cm_err) - 1]
-print idd_ma tail_vds_v
+print idd_ma
 .endc
 .end

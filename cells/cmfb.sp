@@ -31,16 +31,16 @@ xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad
 * its own source, because a common well adds body effect that doubles the
 * 2 MHz common-mode line, so the pair is drawn as a cross-quad of four wells.
 * The resistor is split at its midpoint, the pair's mean source level.
-xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 xrdega1 sa1     wa      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xrdega2 wa      sa2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xma1    fa      outps   sa1  sa1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xma2    fb      refs    sa2  sa2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * DDA PAIR B, OUTN AGAINST REFERENCE
-xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmtb1   sb1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmtb2   sb2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 xrdegb1 sb1     wb      vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xrdegb2 wb      sb2     vss  sky130_fd_pr__res_high_po_1p41 l=128.67
 xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -49,8 +49,8 @@ xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 * STAGE-1 SINKS AND CASCODES
 * The sinks hold the matching area, because 1 nA here is 21 uV of common-mode
 * error at Gm1 = 47 uS. Each carries about 2.5 tail currents.
-xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=68 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
-xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=68 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
+xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
 xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
@@ -66,8 +66,8 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
 * cmb: the top joins the two, and a loop-gain break between them then cuts the
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
-xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; 0.75 pF
-xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
+xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 12 to 20 kOhm
 
 * STAGE 2

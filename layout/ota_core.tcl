@@ -22,16 +22,16 @@ array set size {
   xmfcnb  {nfet_01v8_lvt 7 1 1}
   xmfdio  {pfet_01v8_lvt 84 12 12}
   xmfeed  {pfet_01v8_lvt 84 12 12}
-  xmta1   {pfet_01v8_lvt 64 8 8}
-  xmta2   {pfet_01v8_lvt 64 8 8}
-  xmtb1   {pfet_01v8_lvt 64 8 8}
-  xmtb2   {pfet_01v8_lvt 64 8 8}
+  xmta1   {pfet_01v8_lvt 128 8 16}
+  xmta2   {pfet_01v8_lvt 128 8 16}
+  xmtb1   {pfet_01v8_lvt 128 8 16}
+  xmtb2   {pfet_01v8_lvt 128 8 16}
   xma1    {pfet_01v8_lvt 40 1 4}
   xma2    {pfet_01v8_lvt 40 1 4}
   xmb1    {pfet_01v8_lvt 40 1 4}
   xmb2    {pfet_01v8_lvt 40 1 4}
-  xmsnka  {nfet_01v8 68 8 8}
-  xmsnkb  {nfet_01v8 68 8 8}
+  xmsnka  {nfet_01v8 124 8 16}
+  xmsnkb  {nfet_01v8 124 8 16}
   xmcsa   {nfet_01v8 2.5 0.5 1}
   xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
@@ -50,8 +50,8 @@ array set size {
   xrmira  {res_high_po_1p41 1.41 172.51}
   xrmirb  {res_high_po_1p41 1.41 172.51}
 
-  xccp    {cap_mim_m3_1 19.2 19.2}
-  xccn    {cap_mim_m3_1 19.2 19.2}
+  xccp    {cap_mim_m3_1 22.2 22.2}
+  xccn    {cap_mim_m3_1 22.2 22.2}
 }
 
 # SETUP
@@ -392,15 +392,16 @@ proc resistors {x0 yc bank dummy} {
 # plate, clear of the capm spacing rule. Returns those two points.
 proc capacitors {xc yc left right} {
   set points {}
-  foreach {name dx} [list $left -10.78 $right 10.78] {
+  foreach {name side} [list $left -1 $right 1] {
     lassign $::size($name) model w l
-    set x [expr {$xc + $dx}]
+    set half [expr {$w / 2.0}]
+    set x [expr {$xc + $side * ($half + 1.18)}]
     place $model $name $x $yc w $w l $l
-    rect m4 [expr {$x - 2}] [expr {$yc + 8}] [expr {$x + 2}] [expr {$yc + 12.9}]
-    via via3 $x [expr {$yc + 12.5}]
-    lappend points $x [expr {$yc + 12.5}]
+    rect m4 [expr {$x - 2}] [expr {$yc + $half - 1.6}] [expr {$x + 2}] [expr {$yc + $half + 3.3}]
+    via via3 $x [expr {$yc + $half + 2.9}]
+    lappend points $x [expr {$yc + $half + 2.9}]
   }
-  rect m3 [expr {$xc - 0.5}] [expr {$yc - 9.8}] [expr {$xc + 0.5}] [expr {$yc + 9.8}]
+  rect m3 [expr {$xc - 0.5}] [expr {$yc - $half - 0.2}] [expr {$xc + 0.5}] [expr {$yc + $half + 0.2}]
   return $points
 }
 
@@ -453,12 +454,12 @@ trunk cmg [expr {$xc - 1.5}] $s1 $s2
 set xc1 150
 set cnbox [group p vss $xc1 0 {
   shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDB BDCA} {outps refs vss fcopy outns} {vbn} vss 1}
-  sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA BAAB} {fa vss fb} {vbn} vss 1}
+  sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA BAAB ABBA BAAB} {fa vss fb} {vbn} vss 1}
   casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
   fcn {{{xmfcna wa fcopy fdiode} {xmfcnb wb fcopy fdiode}} {AB} {fdiode fcopy vss} {wa wb} vss}
 } box]
 set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
-  tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCD BADC CDAB DCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd 1}
+  tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCD BADC CDAB DCBA ABCD BADC CDAB DCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd 1}
   feed {{{xmfdio fdiode vdd fdiode} {xmfeed fdiode vdd vcmref}} {AB BA AB BA} {fdiode vdd vcmref} {fdiode} vdd 1}
   mirror {{{xmmira ma pma ma} {xmmirb ma pmb cmb}} {AB} {ma pma vdd pmb cmb} {ma} vdd}
 } box]
@@ -468,7 +469,8 @@ set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
 # cross-quad of four wells that sit at their own device's source, a band of
 # links, then the resistor bank.
 set xc2 [expr {[lindex $cpbox 2] + 34}]
-set cappoints [capacitors $xc2 12 xccp xccn]
+set capy 9
+set cappoints [capacitors $xc2 $capy xccp xccn]
 set mcbox [group n cmg $xc2 33 {
   mc {{{xmc vmc cmg cc}} {A} {cc cmg} {vmc} cmg}
 } box]
@@ -518,8 +520,9 @@ lassign $cpbox - p1 - p2
 lassign $resring - r1 - r2
 set ycmg [expr {($s1 + $s2) / 2.0}]
 set yvbp [expr {max([lindex $box(tails) 3], $pb) + 1}]
-set yvbn [expr {[lindex $box(sink) 3] - 0.2}]
-set ycasc [expr {[lindex $box(casc) 3] - 0.2}]
+# The links to the OTA's bias trunks run where both columns reach.
+set yvbn [expr {min([lindex $box(sink) 3], $nt) - 0.5}]
+set ycasc [expr {min([lindex $box(casc) 3], $nt) - 2.0}]
 set yquad [expr {$q1 + 5}]
 proc level {i} {return [expr {$::band + $i}]}
 
@@ -532,16 +535,16 @@ foreach {net x y1 y2} [list \
     ma [slot 1] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     cmb [slot 2] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     fdiode [slot 3] [lindex $box(fcn) 1] [lindex $box(feed) 3] \
-    fa [slot 4] $c1 [expr {$yquad + 3.3}] \
+    fa [slot 4] $c1 [expr {max($yquad + 3.3, [lindex $box(casc) 3])}] \
     vss [slot 5] $c1 $c2 \
-    fb [slot 6] $c1 [expr {$yquad + 4.3}] \
+    fb [slot 6] $c1 [expr {max($yquad + 4.3, [lindex $box(casc) 3])}] \
     fcopy [slot 7] $c1 $c2 \
-    vbnc [slot 8] [lindex $box(casc) 1] [expr {$ycasc + 0.3}] \
+    vbnc [slot 8] [expr {min([lindex $box(casc) 1], $ycasc - 0.3)}] [lindex $box(casc) 3] \
     wb [slot 9] [lindex $box(fcn) 1] [expr {[level 6] + 0.3}] \
     vdd [slot 4] [lindex $box(feed) 1] $p2 \
     pma [expr {$xc1 - 8}] [expr {[level 13] - 0.3}] [lindex $box(mirror) 3] \
     pmb [expr {$xc1 + 8}] [expr {[level 14] - 0.3}] [lindex $box(mirror) 3] \
-    vbn [expr {$xc1 - 10}] $c1 [expr {$yvbn + 0.3}] \
+    vbn [expr {$xc1 - 10}] $c1 [lindex $box(sink) 3] \
     vbp [expr {$xc1 - 43.5}] [lindex $box(tails) 1] [expr {$yvbp + 0.3}] \
     outps [long 0] $c1 [expr {[level 2] + 0.3}] \
     outns [long 1] $c1 [expr {[level 3] + 0.3}] \
@@ -589,7 +592,7 @@ trunk outp $xcorner 27.7 [expr {[level 0] + 0.3}]
 trunk outn [expr {$xcorner + 1.5}] 26.2 [expr {[level 1] + 0.3}]
 trunk outp $xccp [expr {$yccp - 0.2}] 28.3
 trunk outn $xccn [expr {$yccn - 0.2}] 26.8
-trunk cc $xc2 21 [lindex $box(mc) 3]
+trunk cc $xc2 [expr {$capy + [lindex $size(xccp) 1] / 2.0 - 1}] [lindex $box(mc) 3]
 trunk cmg [expr {$xc2 + 1}] [lindex $mcbox 1] [expr {$ycmg + 0.3}]
 trunk vmc [expr {$xc2 + 2}] [lindex $box(mc) 1] [expr {[lindex $mcbox 3] + 2}]
 
@@ -628,7 +631,7 @@ foreach {net y x1 x2} [list \
     pmb [level 14] [expr {$xc1 + 8}] [pad xrmirb a] \
     vbp $yvbp [expr {$xc + 10}] [expr {$xc1 - 43.5}] \
     cmg $ycmg [expr {$xc - 1.5}] [expr {$xc2 + 1}] \
-    vdd [expr {$p2 - 1.2}] [expr {$xc + 9}] [slot 4]] {
+    vdd [expr {min($p2, $pt) - 1.2}] [expr {$xc + 9}] [slot 4]] {
   hbus $net $y $x1 $x2
 }
 
