@@ -1,5 +1,5 @@
 * Two-stage DDA common-mode feedback
-.subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbpc vbnc vbn vmc
+.subckt cmfb vdd vss outp outn vcmref foldp foldn cmb cmg vbp vbnc vbn vmc
 
 * LEVEL SHIFTERS
 * Three identical 0.15 V shifters. The sinks are L = 8 for matching, because
