@@ -22,7 +22,7 @@ SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 .PHONY: sim check signoff build layout layout-png test clean crossings
 
 # MAIN JOB
-sim:
+sim: layout
 	@status=0
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 || status=$$?
 	if [ ! -f $(SINE_RUN)/sine.dat ]; then
@@ -132,6 +132,9 @@ clean:
 # The figures are recorded in doc/design_notes.md.
 crossings:
 	mkdir -p $(LOG_DIR)
+	status=0
 	$(SIGNOFF) sim sweeps/crossings.toml sine ac cmloop dmloop noise startup \
-	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc --samples 0 2>&1 | tee $(LOG_DIR)/crossings.log
-
+	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot --samples 0 2>&1 | tee $(LOG_DIR)/crossings.log || status=$$?
+	$(SIGNOFF) sim sweeps/crossings_schematic.toml margins noise_groups \
+	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot 2>&1 | tee -a $(LOG_DIR)/crossings.log || status=$$?
+	exit $$status

@@ -85,6 +85,13 @@ end
 if misses > 0
   echo "margins: no figures, the servo missed $&misses of 3 targets"
 else
+  let itail_ua = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let isink_ua = abs(@m.xdut.xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8[id])*1e6
+  let ibranch_ua = abs(@m.xdut.xcore.xota.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let idda_ua = abs(@m.xdut.xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let ishift_ua = abs(@m.xdut.xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8[id])*1e6
+  let gm_pair_ms = @m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
+  print itail_ua isink_ua ibranch_ua idda_ua ishift_ua gm_pair_ms
   let index = 0
   while index < 3
     let sat_margin_mv = sat_all[index]

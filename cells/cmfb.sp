@@ -30,6 +30,9 @@ xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad
 * because the 30 kOhm shifter drives its gates. Each device keeps its well at
 * its own source, because a common well adds body effect that doubles the
 * 2 MHz common-mode line, so the pair is drawn as a cross-quad of four wells.
+* Those wells put about 160 fF on each source, and the 1 MHz current through
+* it mixes with the pair's own nonlinearity into a 2 MHz common-mode line, so
+* the tails run 10 uA: the line falls with the square of the tail current.
 * The resistor is split at its midpoint, the pair's mean source level.
 xmta1   sa1     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 xmta2   sa2     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
@@ -47,8 +50,8 @@ xmb1    fa      outns   sb1  sb1  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * STAGE-1 SINKS AND CASCODES
-* The sinks hold the matching area, because 1 nA here is 21 uV of common-mode
-* error at Gm1 = 47 uS. Each carries about 2.5 tail currents.
+* The sinks hold the matching area, because 1 nA here is 20 uV of common-mode
+* error at Gm1 = 50 uS. Each carries two tail currents and the mirror's 2 uA.
 xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
 xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
 xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -68,10 +71,10 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 12 to 20 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 13 to 21 kOhm
 
 * STAGE 2
-* Correction sources into the folding nodes, 36 uA each at tt. W/L 36 is a
+* Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a
 * compromise: weaker leaves the stage-1 mirror no Vsd at ff_hot, stronger
 * leaves vmc no room at ss_cold.
 xm2p    foldp   cmg     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16

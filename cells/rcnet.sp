@@ -5,7 +5,7 @@
 xrinp  inp  vip  vss      sky130_fd_pr__res_high_po_1p41 l=172.51
 xrinn  inn  vin  vss      sky130_fd_pr__res_high_po_1p41 l=172.51
 
-* FEEDBACK CAPACITORS, 1.85 PF
+* FEEDBACK CAPACITORS, 1.88 PF
 * Sized for 2.0 MHz at tt with the 500 Ohm source and the OTA's finite gain,
 * as two units a side because the MIM generator draws at most 30 x 30 um.
 * Top plate on the virtual ground, the bottom plate's parasitic on the output.

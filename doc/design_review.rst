@@ -3,7 +3,7 @@ Design review
 
 The plan of the integrator was read against the specification and the locked limits in three passes. The first pass followed normal operation at typical, the second the limits, errors and mode changes, and the third the budgets. Nothing was simulated. Every fault below came with a worked failing case, and the plan was changed to fix it.
 
-The Covered by column names the bench and the figure that must show the fix, and gives its worst value in the sign-off run of this revision. Every figure is from the schematic with wire-load estimates. Where a check is a row of the project's own configuration, its row name is given.
+The Covered by column names the bench and the figure that must show the fix, and gives its worst value in the sign-off run of this revision (``signoff run signoff/integrator.toml``, with the drawn core extracted, or ``signoff run signoff/schematic.toml`` for the checks that need device names). Where a check is a row of the project's own configuration, its row name is given.
 
 Faults in the plan
 ------------------
@@ -21,27 +21,27 @@ Faults in the plan
      - ngspice solves the transient operating point with every source at its t = 0 value. A cosine that starts at its peak is 0.25 V differential at DC, which the servo cancels, so the integrator sees a 0.25 V step at t = 0. It ramps at 3.1 V/us, clips within 0.3 us and needs tens of microseconds to recover.
      - Blocks every sine row and model_thd.
      - The input is zero at the operating point and the cosine is switched on at t = 0 with a 1 ns edge. The servo time constant is at least 100 times the run.
-     - sine servo_t0_mv and dm_mean_mv, each below 5 mV (rows servo_start and dm_mean). Met: 0.0 mV and 2.46 mV at ss_cold.
+     - sine servo_t0_mv and dm_mean_mv, each below 5 mV (rows servo_start and dm_mean). Met: 0.0 mV and 1.08 mV at ss_cold.
    * - R2
      - A 40 kOhm load from each output to a fixed 0.6 V is a 40 kOhm common-mode load in place of about 5 MOhm. Stage 2 loses 42 dB and the loop gain at peak swing falls to about 18 dB. The load also holds the common mode, so the error reads low.
      - Blocks cm_loop_gain and gives a wrong cm_error.
      - The two load resistors meet at one node (the next stage's virtual ground), which reaches 0.6 V only through 4 pF. The load takes differential current and no common-mode current at DC.
-     - cmloop gain_db and sine cm_error_mv at ss_cold and ff_hot. Met: 74.7 dB and 1.21 mV, both at ff_hot.
+     - cmloop gain_db and sine cm_error_mv at ss_cold and ff_hot. Met: 79.7 dB and 1.44 mV, both at ff_hot.
    * - R3
      - The compensation zero is at Gm1 / (2 Cc (1 + Gm1 Rc / 2)), not at 1/(Rc Cc). Above it stage 1 gains k = 1 + Gm1 Rc / 2, and a stage 2 sized for 10 MHz crosses near 20 MHz. Mc and the stage-2 gate capacitance Cb add a pole near 2/(Rc Cb), about 27 MHz. The sizing rule of the plan left 21 degrees.
      - Blocks cm_phase_margin.
      - Size with the full expressions. The zero is at a tenth of the crossover or lower, all other poles together add at most 20 degrees of lag, stage 2 is sized with k, and both Cc count as output load in both loops.
-     - cmloop pm_deg and xover_mhz at every corner, balanced and at both peaks. Met: 70.7 deg at ff_hot, crossover 3.7 to 5.0 MHz. The design notes give the measured pole and crossover.
+     - cmloop pm_deg and xover_mhz at every corner, balanced and at both peaks. Met: 65.2 deg at ff_hot, crossover 3.2 to 3.8 MHz at the lower peak. The design notes give the measured crossover.
    * - R4
      - With Mc between an output and Cc, its channel follows the output from 0.35 to 0.85 V while its gate is fixed. Rc changes about 4:1 over a cycle at tt, and at ss_cold an nfet_01v8 has almost no overdrive left near the upper peak. The modulated drop puts about 4 to 9 mV of 2 MHz common mode on the outputs.
      - Blocks cm_error and cm_phase_margin.
      - Two equal Cc run from the outputs to a common node, and Mc from that node to cmb, so Mc sits at the DC level of cmb. Its gate (vmc) is biased by a replica of the stage-2 gate bias.
-     - sine cm_2f_mv, below 0.5 mV at tt (row cm_line_2f). cmloop pm_deg at both peaks. Met: 0.30 mV, and 70.7 deg at ff_hot. Mc was later tied to the cmg end of the same net (see below).
+     - sine cm_2f_mv, below 0.5 mV at tt (row cm_line_2f). cmloop pm_deg at both peaks. Met: 0.35 mV, and 65.2 deg at ff_hot. Mc was later tied to the cmg end of the same net (see below).
    * - R5
      - Stage-2 gm follows the correction current, which the plan allowed to range from 0 to 50 uA over corners. At 5 uA and at 40 uA the phase margin falls to 52 or 53 degrees.
      - Blocks cm_phase_margin at a corner.
      - The PMOS sources and NMOS sinks of the OTA are mirrored from one reference, so their ratio tracks and the correction current stays within 30 percent of nominal.
-     - cmloop icorr_ua at every corner and at the crossings (row correction_current, 25.2 to 46.8 uA). Met: 33.3 to 40.1 uA, and 33.4 to 37.3 uA at the crossings.
+     - margins icorr_ua at every corner, balanced and at both peaks, and at the crossings (row correction_current, 25.2 to 46.8 uA, in the schematic configuration). Met: 36.7 to 37.5 uA.
    * - R6
      - Breaking the differential loop at the OTA output injects at about 10 kOhm into about 1.4 kOhm, the wrong way round for voltage injection. An inductor and capacitor break unloads the OTA and moves its crossover up by 3 to 4 times. In cmloop a DC source on cmg moves the outputs by about 1 V per mV, so the peaks have no valid operating point.
      - Wrong cm_phase_margin and dm_phase_margin figures.
@@ -51,27 +51,27 @@ Faults in the plan
      - The degenerated DDA has about 25 uS of common-mode transconductance, so 1 nA of load error is 40 uV of common-mode error. Stage-1 NMOS sinks of 40 um2 at 15 uA give 5.4 mV sigma on their own, above the 4 mV budget. Matching the PMOS mirror by area (100 um2) puts its pole near 6 MHz, below the crossover.
      - Risk to cm_error_mismatch against cm_phase_margin.
      - The matching area goes into the stage-1 NMOS sinks, whose gates sit on a bias line. The PMOS mirror is degenerated with res_high_po and kept small. The design notes must give the sigma share of each device group from the mismatch parameters of the PDK.
-     - sine cm_error_mv over the 20 seeds of cm_error_mismatch, and cmloop pm_deg, on the same sizes. Met: 6.96 mV worst seed, 70.7 deg. The design notes give the share of each group, 3.3 mV in all.
+     - sine cm_error_mv over the 20 seeds of cm_error_mismatch, and cmloop pm_deg, on the same sizes. Met: 5.55 mV worst seed, 65.2 deg. The design notes give the share of each group, 2.2 mV in all.
    * - R8
      - .noise on the top refers every source to the integrator input, where the two Rin alone give 36 nV/rtHz. vn_nv would read about 38 nV/rtHz while the OTA contributes about 9. The model would then count Rin twice and lose 3 dB of dynamic range.
      - Wrong noise and dynamic_range figures (stretch rows).
      - The noise deck holds bias and ota_core closed by Cf with an equal input capacitor, the inputs biased through 100 MOhm, and divides the output noise by the noise gain. The model counts Rin once.
-     - noise vn_nv at tt, within 30 percent of the estimate of 8 nV/rtHz (row noise_estimate). Missed: 13.3 nV/rtHz, listed in signoff/pending. The bench does leave Rin out, but the estimate left out the channel noise of the folding sinks.
+     - noise vn_nv at tt, within 30 percent of the estimate of 8 nV/rtHz (row noise_estimate). Met: 9.96 nV/rtHz, after the pair took most of the folding sinks' current (design notes, noise).
    * - R9
      - Into the 40 kOhm differential load the OTA gains only about 60. With the 500 Ohm sources the unity-gain frequency comes out near 1.85 MHz, close to the 1.8 MHz floor of function_typ.
      - Risk to function_typ.
      - Rin and Cf are sized for 2.0 MHz with the source resistance and the finite gain counted.
-     - ac ugf_mhz at tt, within 2 percent of 2.0 MHz (row ugf_typ). Met: 2.01 MHz.
+     - ac ugf_mhz at tt, within 2 percent of 2.0 MHz (row ugf_typ). Met: 1.994 MHz.
    * - R10
      - The CPU budget of the plan left out 20 mismatch seeds of sine at tt (600 s), the nominal benches (240 s), the model bench (60 s a corner) and the faults (about 8 minutes). The total is about 25 minutes, not 20.
      - Risk to the 30 minute CI target.
      - The plan budgets each bench. signoff runs the simulations side by side on the cores, and the sine window is the shortest that settles.
-     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. Met: .ci/run on a fresh clone took 25 s of wall time and 104 s of CPU, because each sine run takes about 6 s.
+     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. The whole integrator run took 12.5 minutes of wall time and 88 minutes of CPU on 8 cores, most of it the 23 sine runs on the extracted core.
    * - R11
      - With the n-well of the input pair at VDD, body effect raises the pair threshold by about 0.07 V at ss_cold. That takes most of the 0.24 V left for the tail at 1.62 V.
      - Risk to every row at ss_cold.
      - The n-well of the pair is tied to its common source.
-     - sine tail_vds_v and tail_vdsat_v, and startup tail_vds_v, at ss_cold. The tail Vds must be at least its Vdsat plus 50 mV (row tail_margin). Met: 0.367 V against 0.136 V.
+     - margins tail_margin_v at every corner, balanced and at both peaks. The tail Vds must be at least its Vdsat plus 50 mV (row tail_margin, schematic configuration). Met: 0.23 V over Vdsat at ss_cold.
 
 Second reading
 --------------
@@ -91,7 +91,7 @@ A second reading of the fixed plan found two more cases.
      - A sine source of fixed amplitude gives less than 1.0 Vpp differential at the output at ss_cold, where R and C are high. The rows that assume full swing would then pass without the swing ever being tested.
      - Wrong sine figures at ss_cold.
      - The sine bench sets its source amplitude at each corner from an AC run at 1 MHz. It fails unless the measured differential fundamental is within 1 percent of 1.0 Vpp.
-     - sine amp_error_pct (row sine_amplitude). Met: -0.058 percent at ff_hot. The source amplitude printed as amp_in_v runs from 0.20 V at ff_hot to 0.30 V at ss_cold.
+     - sine amp_error_pct (row sine_amplitude). Met: -0.051 percent at ff_hot. The source amplitude printed as amp_in_v runs from 0.20 V at ff_hot to 0.31 V at ss_cold.
    * - S2
      - The iref pin had no voltage limit, and an ideal bench source hid a bias that a real reference cannot drive. Two stacked NMOS diodes need about 1.7 V at ss_cold against a 1.62 V supply.
      - Blocks every row at ss_cold once iref comes from a real reference.
@@ -104,3 +104,54 @@ Change after the review
 -----------------------
 
 Mc now connects the Cc node to the stage-2 gate end (cmg) of the joined net, and not to cmb. In the top the two are one net, so the circuit is unchanged, but the loop-gain break between cmb and cmg now cuts every common-mode path. With Mc on cmb the break left the non-inverting stage 1 closed on itself through Mc and Cc, and the measured loop gain had right-half-plane poles. The change was read against R3 and R4 again: Mc still sits at the DC level of cmb, and its gate still comes from the stage-2 replica.
+
+Review of the first cut
+-----------------------
+
+The first cut was read at a review of its cells, benches, operating points and loop gains, and seven more faults were found. Each is fixed, and each has its own covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Every res_high_po was w = 1, which Magic's generators do not draw and its LVS setup does not know, and Cf was wider than one MIM unit. Redrawn at a legal width, every resistor would change value and the correction current would leave its row at ff_hot.
+     - Blocks the drawn core.
+     - Every resistor is sky130_fd_pr__res_high_po_1p41 (or _0p69 for the two line filters) with L scaled for the same value, and Cf is two 21.57 um units a side. Every bench was rerun at the three corners.
+     - lvs of ``signoff run signoff/ota_core.toml``: match. Every row of both configurations met.
+   * - R13
+     - Each DDA device's body was its own source, four potentials, so neither pair could be drawn common-centroid.
+     - Blocks the common-centroid layout.
+     - We measured both options. One well a pair at VDD doubled the 2 MHz common-mode line (0.68 mV against 0.33 mV at tt, schematic), so each device keeps its well at its own source and each pair is drawn as a cross-quad of four wells.
+     - cm_line_2f 0.35 mV at tt and cm_error_mismatch 5.55 mV, extracted. The DDA tails' margin is inside the saturation_margin row.
+   * - R14
+     - The noise bench divided by 1 + Cin/Cf and so read the pair's Cgg into the OTA's noise.
+     - Wrong figure.
+     - The noise is referred to an antiphase source in series with the pair's gates. That transfer turned out to be 1 + Cin/Cf as well, because the source drives Cgg too, so the figure keeps the Cgg share, which the integrator sees. noise_groups prints each device group and the input-shorted figure.
+     - noise vn_nv 9.96 nV/rtHz at tt, 11.72 at ff_hot. noise_groups 8.28 nV/rtHz input-shorted at tt, and the row noise_groups_sum.
+   * - R15
+     - The sine window held a slow mode still decaying, which read as a second harmonic and a drifting mean.
+     - Wrong figure.
+     - The bench runs thirty periods and prints the drift of the mean differential output across the window.
+     - sine dm_drift_mv, at most 0.1 mV (row dm_drift). Met: -0.058 mV at ss_cold.
+   * - R16
+     - vcmref drew 0.26 to 0.34 uA of DC current, 2.6 to 3.4 mV of common mode through a 10 kOhm reference.
+     - Risk to cm_error in the modulator.
+     - A copy of the reference sink, held at its Vds by a split cascode, is mirrored back into vcmref by an L = 12 PMOS mirror.
+     - sine vcmref_na, at most 50 nA (row vcmref_current). Met: 43.4 nA at ss_cold. At the skewed crossings it reads 53 nA (sf_cold), listed in the design notes.
+   * - R17
+     - vbpc was a fixed 0.25 V drop that did not track Vdsat, and left the PMOS reference 5 mV of margin at ff_hot.
+     - Fragile bias.
+     - The cascode gate is a diode at twenty times the cascodes' density, and the PMOS reference is a plain diode.
+     - margins sat_margin_mv, at least 50 mV over every saturated device, balanced and at both peaks (row saturation_margin). Met: 58.7 mV at ff_hot.
+   * - R18
+     - The Mc gate replica runs at another Vsd than stage 2, so its comment claimed a tracking it does not have.
+     - False comment.
+     - The comment now says what the replica does. The design notes give Rc at the three corners.
+     - margins mc_kohm: 15.3, 20.9 and 13.6 kOhm at tt, ss_cold and ff_hot.
+

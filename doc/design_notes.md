@@ -1,63 +1,68 @@
 # Design notes
 
-These notes record how the first cut of the integrator was sized, the hand budgets behind it, where we left the plan and why, and every design failure met on the way. All figures are from the schematic with wire-load estimates, simulated by `signoff sim signoff/integrator.toml BENCH` unless a line names another command. Nothing here is extracted yet.
+These notes record how the integrator was sized, the hand budgets behind it, where we left the plan and why, and every design failure met on the way. The core (ota and cmfb) is drawn by `layout/ota_core.tcl`. Unless a line names another command, a figure comes from `signoff run signoff/integrator.toml`, which simulates the drawn core from its extraction (capacitance only) with bias and rcnet as schematics. Figures marked schematic come from `signoff sim signoff/integrator.toml BENCH --schematic --samples 0`, and device currents and margins from `signoff sim signoff/schematic.toml margins`. A capacitance-only extraction leaves the operating point as it is, so the DC checks that need device names run on the schematic.
 
 ## Operating point
 
-The OTA tail takes 268 uA at tt. Each folding sink carries 252 uA: 134 uA from the input pair, 36 uA of correction current from stage 2 and 82 uA for the NMOS cascode. Each output branch is fed by an 87 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.61 mA at tt (startup bench), against 1.7 mA allowed.
+The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from the input pair, 37 uA of correction current from stage 2 and 50 uA for the NMOS cascode. Each output branch is fed by a 55 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.73 mA at tt (startup bench), against 1.7 mA allowed.
 
 | block | device group | size (W/L in um) | current at tt |
 |---|---|---|---|
-| ota | tail, pfet_01v8_lvt | 700/2 | 268 uA |
-| ota | input pair, pfet_01v8_lvt, well at the source | 320/0.5 each | 134 uA each, gm 1.85 mS |
-| ota | folding sinks, nfet_01v8 | 500/2 each | 252 uA each |
-| ota | NMOS cascodes | 50/0.5 each | 82 uA each |
-| ota | PMOS sources and cascodes, pfet_01v8_lvt | 240/2 and 100/0.5 | 87 uA each |
-| cmfb | level shifters, 30 kOhm and nfet sink | 15.5/4 | 5 uA each |
-| cmfb | DDA pairs, pfet_01v8_lvt, well at the source | 40/1 each | 5.3 uA each |
-| cmfb | DDA split tails, pfet_01v8_lvt | 28/4 each | 5.3 uA each |
-| cmfb | degeneration, res_high_po | 60 kOhm a pair | |
-| cmfb | stage-1 sinks, nfet_01v8 | 40/4 each | 12.8 uA each |
-| cmfb | stage-1 mirror, pfet_01v8_lvt with 40 kOhm | 8/2 each | 2.3 uA each |
-| cmfb | Cc, cap_mim_m3_1 | 19.2 x 19.2 | 0.75 pF each |
-| cmfb | Mc, pfet_01v8_lvt in triode | 5.4/0.5 | 14 kOhm |
-| cmfb | stage 2, pfet_01v8_lvt | 18/0.5 each | 36 uA each |
-| rcnet | Rin, res_high_po | 1/122 | 40 kOhm |
-| rcnet | Cf, cap_mim_m3_1 | 30.25 x 30.25 | 1.85 pF |
+| ota | tail, pfet_01v8_lvt | 1200/2 | 433 uA |
+| ota | input pair, pfet_01v8_lvt, well at the source | 480/0.5 each | 217 uA each, gm 2.86 mS |
+| ota | folding sinks, nfet_01v8 | 640/2 each | 303 uA each |
+| ota | NMOS cascodes | 32/0.5 each | 50 uA each |
+| ota | PMOS sources and cascodes, pfet_01v8_lvt | 160/2 and 64/0.5 | 55 uA each |
+| cmfb | level shifters, 30 kOhm and nfet sink | 26/8 | 4.6 uA each |
+| cmfb | reference feed, copy sink, split lvt cascode, PMOS mirror | 26/8, 2 x 7/1, 84/12 | 4.7 uA |
+| cmfb | DDA pairs, pfet_01v8_lvt, well at the source | 40/1 each | 10 uA each |
+| cmfb | DDA split tails, pfet_01v8_lvt | 128/8 each | 10 uA each |
+| cmfb | degeneration, res_high_po_1p41 | 2 x 30 kOhm a pair | |
+| cmfb | stage-1 sinks, nfet_01v8 | 124/8 each | 22 uA each |
+| cmfb | stage-1 mirror, pfet_01v8_lvt with 40 kOhm | 8/2 each | 2.2 uA each |
+| cmfb | Cc, cap_mim_m3_1 | 22.2 x 22.2 | 1.0 pF each |
+| cmfb | Mc, pfet_01v8_lvt in triode | 5.4/0.5 | 15 kOhm |
+| cmfb | stage 2, pfet_01v8_lvt | 18/0.5 each | 37 uA each |
+| rcnet | Rin, res_high_po_1p41 | 1.41/172.5 | 40 kOhm |
+| rcnet | Cf, cap_mim_m3_1 | 2 x 21.57 x 21.57 | 1.88 pF |
 
-The plain pfet_01v8 needs 1.0 to 1.2 V of Vsg at the low current densities these sources run at (1.2 V already at ss), so every PMOS source and mirror is a pfet_01v8_lvt.
+Every res_high_po is drawn at 1.41 um (0.69 um for the two bias line filters), with L scaled for the value it had at 1 um, and named as Magic extracts it. Cf is two MIM units a side, because the generator draws at most 30 x 30 um. The plain pfet_01v8 needs 1.0 to 1.2 V of Vsg at the low current densities these sources run at, so every PMOS source and mirror is a pfet_01v8_lvt.
 
 ## Bias generator
 
-iref enters a single NMOS diode stacked on a 20 kOhm res_high_po. The pin sits at Vgs + 0.2 V: 0.92 V at tt and 1.00 V at ss_cold, so a source on VDD keeps 0.62 V at the worst corner (sine bench, iref_headroom_v). The diode's gate is vbnc, so the NMOS cascodes hold the folding nodes at the 0.2 V across the resistor (0.20 V at tt, 0.22 V at ss_cold, 0.18 V at ff_hot).
+iref enters a single NMOS diode stacked on a 20 kOhm res_high_po. The pin sits at Vgs + 0.2 V: 0.92 V at tt and 1.00 V at ss_cold, so a source on VDD keeps 0.62 V at the worst corner (sine bench, iref_headroom_v). The diode's gate is vbnc, so the NMOS cascodes hold the folding nodes at the 0.2 V across the resistor.
 
-Two copies of the input leg (same device and resistor, gate on vbnc) each carry iref without any feedback, and feed the wide-swing PMOS reference (vbp) and the PMOS cascode gate (vbpc, 0.25 V below VDD through 25 kOhm). A third copy from vbp feeds the wide-swing NMOS leg that makes vbn with its drain at the folding-node level. The generator has no self-biased loop, so it needs no start-up circuit. vbn and vbnc reach the core through 10 kOhm res_high_po line filters that carry no DC current.
+Two copies of the input leg (same device and resistor, gate on vbnc) each carry iref without any feedback, and the generator needs no start-up circuit. One feeds the PMOS reference xmp0, a plain diode at the sources' density. Its Vsd is its Vsg rather than the sources' 0.3 V, so every PMOS current sits a few percent low, and the NMOS family, fed by the cascoded copy xmp1, follows by the same ratio. The other feeds the PMOS cascode gate, a diode (1/0.5) at twenty times the cascodes' density. The sources keep Vsg(xmpb) - Vsg(cascode) of Vsd, which grows with their Vdsat over corners (R17). The correction current now stays within 36.7 to 37.5 uA over the three corners, against 33.3 to 40.1 uA in the first cut.
 
-## Headroom at ss_cold
+The Mc gate replica is a stage-2 copy at a quarter of its current and a diode below it. The copy is diode-connected at about 0.7 V of Vsd where stage 2 runs at 1.2 to 1.8 V, so at L = 0.5 cmg sits up to 90 mV from it, and Rc moves by that much (R18). Rc reads 15.3, 20.9 and 13.6 kOhm at tt, ss_cold and ff_hot (margins bench, mc_kohm). No row depends on a closer match, so the comment in bias.sp now says what the replica does.
 
-| node | figure at ss_cold | needed |
+## Saturation margins
+
+The margins bench reads Vds - Vdsat of every MOSFET of bias, ota and cmfb except Mc, which is meant to sit in triode, at balance and with the outputs held at both peaks (R17). The own row saturation_margin asks for 50 mV.
+
+| corner | least margin | device |
 |---|---|---|
-| OTA tail Vds | 0.367 V, Vdsat 0.136 V | Vdsat + 50 mV |
-| folding node (sink Vds) | 0.220 V | about 0.1 V |
-| NMOS cascode Vds at the low peak | 0.35 - 0.22 = 0.13 V | about 0.1 V |
-| DDA tail Vds at balance | 0.50 V | about 0.15 V |
-| vmc (sink Vds of the Mc replica) | 0.124 V | about 0.1 V |
-| stage-1 mirror output Vsd | 0.77 V (0.36 V at ff_hot) | 0.09 V across R plus Vdsat |
-| iref pin below VDD | 0.62 V | 0.2 V |
+| tt | 64.6 mV | NMOS cascodes at the peaks (xmcasnp, xmcasnn) |
+| ss_cold | 64.1 mV | Mc replica sink (xmnv) |
+| ff_hot | 58.7 mV | folding sinks at the peaks (xmsinkp, xmsinkn) |
 
-vmc at ss_cold and the mirror output at ff_hot pull in opposite directions: a weaker stage 2 raises cmb, which helps vmc and starves the mirror. Stage 2 is sized (W/L 36) between the two.
+The OTA tail keeps 0.23 V over its Vdsat at ss_cold (row tail_margin).
+
+## Reference feed
+
+vcmref must draw no DC current, because its source impedance turns a current into common-mode error (R16). The reference shifter's sink is copied by a fourth sink of the same size, and a PMOS mirror feeds the copy's current back into vcmref. These L = 8 and L = 12 devices still move a few percent per volt of Vds. The copy's drain is therefore held near the reference sink's own Vds by an lvt cascode split in two, with its gates on the midpoints of the two degeneration resistors (the pairs' mean source level), whose swings cancel. The row vcmref_current (at most 50 nA, which is 0.5 mV through 10 kOhm) reads 38.3, 43.4 and 36.2 nA at tt, ss_cold and ff_hot. The skewed corners are in the crossings below.
 
 ## Common-mode loop
 
-Stage 1 has Gm1 = 4 Gm_pair = 47 uS into cmb, with Gm_pair = 1/(Rs + 2/gm) = 1/(60k + 25k) = 11.8 uS for each degenerated pair. Mc is 13.9 kOhm at tt (19.3 at ss_cold, 11.8 at ff_hot), so k = 1 + Gm1 Rc/2 = 1.33. Stage 2 gives gm2 = 0.34 mS per side at 36 uA. With these values the expression of the design review puts the zero at Gm1/(2 pi 2 Cc k) = 3.7 MHz, close to the crossover. The measured loop gain shows no such zero. Its phase is already back near -90 degrees from 2 kHz up, because at the break the stage-1 current flows through Mc and Cc straight into the output node, so we size the loop from the measured curve.
+Stage 1 has Gm1 = 4 Gm_pair, about 59 uS into cmb, with Gm_pair = 1/(Rs + 2/gm) = 1/(60k + 8k) for each degenerated pair at 10 uA. With Mc at 15 kOhm, k = 1 + Gm1 Rc/2 = 1.44. The measured loop gain is single-pole from a few kHz to the crossover, because at the break the stage-1 current flows through Mc and Cc straight into the outputs, so we size the loop from the measured curve.
 
-The measured loop gain at tt (cmloop, balanced) has its dominant pole at 71 Hz and then falls at 20 dB a decade with its phase within 5 degrees of -90 from 2 kHz to 8 MHz. It crosses at 4.3 MHz with 3 degrees of lag from all other poles. That is the single-stage behaviour the network is meant to give above its zero. The crossover is 3.7 to 5.0 MHz at the peaks and balanced over the corners, below the 5 to 15 MHz the plan aimed for, because the extra Cc that holds the phase at ff_hot also loads the outputs.
+| corner | DC gain at the lower peak | crossover | phase margin, extracted | phase margin, schematic |
+|---|---|---|---|---|
+| tt | 92.7 dB | 3.2 MHz | 83.2 deg | 87.7 deg |
+| ss_cold | 96.4 dB | 3.8 MHz | 105.1 deg | 110.8 deg |
+| ff_hot | 79.7 dB | 3.2 MHz | 65.2 deg | 69.0 deg |
 
-| corner | DC gain at the lower peak | crossover | phase margin |
-|---|---|---|---|
-| tt | 90.3 dB | 3.7 MHz | 85.5 deg |
-| ss_cold | 95.9 dB | 4.2 MHz | 106 deg |
-| ff_hot | 74.7 dB | 3.7 MHz | 70.7 deg |
+The crossover sits at 3 to 4 MHz, below the 5 to 15 MHz the plan aimed for, because the Cc that holds the phase at ff_hot also loads the outputs. The loop gain at 2 MHz is therefore small, and the 2 MHz common-mode line is set mainly by how little the DDA makes of it (see failures 16 and 23).
 
 ## Mismatch shares of the common-mode error
 
@@ -66,26 +71,78 @@ Each share is a hand estimate from the kit's mismatch constants (sigma of Vth = 
 | group | per-device sigma | path to the output | share |
 |---|---|---|---|
 | DDA pairs, 40/1 | 1.72 mV | offset of each pair halved, two pairs | 1.72 mV |
-| DDA split tails, 28/4, gm/Id 9.6 | 0.99 % of 5.3 uA | 0.71 of the tail difference reaches the drains, over 2 Gm_pair | 1.56 mV |
-| stage-1 sinks, 40/4, gm/Id 16.4 | 0.44 % of 12.8 uA | current difference over Gm1 | 1.70 mV |
-| stage-1 mirror, 8/2 with 40 kOhm | 1.5 % of 2.3 uA | current difference over Gm1 | 1.04 mV |
-| level shifters, 30 kOhm and 15.5/4 | 0.73 % of 0.15 V | reference shifter in full, output shifters halved | 1.35 mV |
-| total | | | 3.3 mV |
+| DDA split tails, 128/8 | 0.34 % of 10 uA | 0.71 of the tail difference reaches the drains, over 2 Gm_pair | 0.82 mV |
+| stage-1 sinks, 124/8 | 0.17 % of 22 uA | current difference over Gm1 | 0.65 mV |
+| stage-1 mirror, 8/2 with 40 kOhm | 1.5 % of 2.2 uA | current difference over Gm1 | 0.56 mV |
+| level shifters, 30 kOhm and 26/8 | 0.40 % of 0.15 V | reference shifter in full, output shifters halved | 0.73 mV |
+| total | | | 2.2 mV |
 
-The 20-seed mismatch run of the sine bench at tt gives a worst seed of 6.96 mV against 15 mV, with a sigma of 1.68 mV for the largest error of each seed, which fits a 3.3 mV offset sigma. The plan's 4 mV budget holds, but no group dominates, so halving the error would take about four times the area of every group.
+The 20-seed run on the extracted core gives a worst seed of 5.55 mV against 15 mV, with a mean of 2.5 mV and a sigma of 1.4 mV for the largest error of each seed. The DDA pairs now dominate. A larger pair would load the 30 kOhm shifters and move their pole toward the crossover.
 
 ## Noise
 
-The OTA's input-referred noise at 1 MHz is 13.3 nV/rtHz at tt, 11.1 at ss_cold and 15.0 at ff_hot (noise bench). The folding sinks dominate: their gm is 2.4 times that of the input pair, so their channel noise refers to the input at more than the pair's own. With L = 0.5 sinks the figure was 25 nV/rtHz, most of it their flicker noise. The stretch row (15 nV/rtHz) is met at tt and ss_cold and missed by 0.01 nV/rtHz at ff_hot, and the design review's hand estimate of 8 nV/rtHz, which left the sinks out, is missed. A further step would be to run the sinks at a higher current density, which moves vbn and every long-channel device on it.
+The noise bench refers the OTA's noise to a 0 V source in series with the pair's gates, driven in antiphase (+0.5 and -0.5), so ngspice divides by the exact transfer from there (R14). That transfer is 1 + Cin/Cf, not 1 + (Cin + Cgg)/Cf as R14 expected, because the series source drives the pair's own Cgg too. The figure therefore keeps the Cgg share of the noise gain, which the integrator really sees. `signoff/schematic.toml` holds a second bench, noise_groups, that prints the contribution of each device group at 1 MHz and the input-shorted figure (output noise over the transfer of a current injected at the folding nodes, times the pair's gm). The row noise_groups_sum checks that the groups add up to the total.
+
+| corner | vn_nv | pair | sinks | PMOS sources | cascodes | cmfb | input-shorted |
+|---|---|---|---|---|---|---|---|
+| tt | 9.78 | 3.74 | 8.50 | 1.93 | 1.34 | 1.99 | 8.28 |
+| ss_cold | 7.89 | 2.92 | 6.89 | 1.49 | 1.00 | 1.76 | 6.92 |
+| ff_hot | 11.48 | 4.57 | 9.80 | 2.44 | 1.97 | 2.27 | 9.31 |
+
+All in nV/rtHz at 1 MHz, on the schematic. The tail, the bias generator and the bench's iref mirror add less than 1e-9 nV/rtHz. Extracted, vn_nv reads 9.96 at tt and 11.72 at ff_hot, so noise_estimate (5.6 to 10.4 at tt) and the stretch row (15) are met.
+
+The folding sinks dominate, because they carry the pair's current plus the correction and cascode currents, and their noise refers to the input through the pair's gm. These attempts were made on the figure (all with the same referral):
+
+| attempt | change | vn_nv at tt, ss_cold, ff_hot | kept |
+|---|---|---|---|
+| 1 | tail 1000/2, pair 460/0.5, output branches 42 uA, first-cut common-mode loop | 10.21 at tt, other corners not run | no: 2 percent of margin |
+| 2 | tail 1100/2 (422 uA), pair 510/0.5 | 9.82, 8.05, 11.37 | no: cm_line_2f 0.525 mV and ugf_typ 2.036 MHz with the first-cut common-mode loop |
+| 3 | as 2, output branches 56 uA | 9.98, 8.19, 11.48 | no: cm_line_2f 0.520 mV and ugf_typ 2.041 MHz |
+| 4 | tail 1200/2, pair 480/0.5, sinks 640/2, branches 55 uA, Cf retuned, on the repaired common-mode loop | 9.82, 7.92, 11.52 | yes: cm_line_2f 0.37 mV |
+
+Attempts 1 to 3 were run on the first cut's bias and cmfb. The split feed cascode of R16 lowered the 2 MHz line from 0.30 to 0.25 mV, which made room for attempt 4.
+
+## Sine window
+
+The signal shifts the differential DC level a little, and the lossy integrator (DC gain about 55 into the next stage) settles to it with about 5 us. The sine bench runs thirty periods and measures the last two, and prints dm_drift_mv, the mean differential output of the last period less that of the one before (R15). The own row dm_drift asks for 0.1 mV or less, and the worst figure is -0.058 mV at ss_cold. With twelve periods it read -0.35 mV at ss_cold. The longer run costs about 170 s of CPU a sine run on the extracted core.
+
+## Layout
+
+The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks, stage-1 sinks and cascodes and the feed cascodes on vss, then the DDA tails, the feed mirror and the stage-1 mirror on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
+
+`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 61,200 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 6.7 pF of wiring in all.
+
+What the extraction cost, row by row (worst corner, schematic against extracted):
+
+| row | schematic | extracted |
+|---|---|---|
+| cm_error | 0.85 mV | 1.44 mV |
+| cm_error_mismatch | | 5.55 mV |
+| cm_loop_gain | 80.1 dB | 79.7 dB |
+| cm_phase_margin | 69.0 deg | 65.2 deg |
+| dm_phase_margin | 68.2 deg | 69.0 deg |
+| thd | -77.1 dBc | -76.5 dBc |
+| function | 0.97 deg | 0.85 deg |
+| function_typ | 1.998 MHz | 1.994 MHz |
+| startup | 5.47 us | 5.81 us |
+| cm_line_2f | 0.19 mV | 0.35 mV |
+| noise (stretch) | 11.48 nV/rtHz | 11.72 nV/rtHz |
+| cm_step_margin | 70.2 deg | 63.3 deg |
+| dm_step_margin | 67.5 deg | 68.3 deg |
+
+The schematic figures have no wire-load estimates, since the block that held them left ota_core.sp with the drawing.
 
 ## Where we left the plan
 
 - rcnet has a vss port. The body terminal of res_high_po must be tied, and the plan's port list had no substrate for it.
-- Mc connects the Cc node to the stage-2 gate end (cmg) and not to cmb. The top joins the two nets, so the circuit is the same. With Mc on cmb the loop-gain break between cmb and cmg leaves the path stage 1, cmb, Mc, Cc, outputs closed. That path is positive feedback (stage 1 is non-inverting), so the measured loop gain had right-half-plane poles and its phase margin meant nothing.
-- The correction current is 37 uA and each output branch 87 uA, where the plan had 25 and 100. The tail cannot be cascoded, so its current follows its Vds through drain-induced barrier lowering. At L = 2 it still reads 250, 267 and 288 uA at ss_cold, tt and ff_hot, and the correction current, a difference of large currents, only stays within 30 percent when its nominal share is larger.
-- The common-mode crossover is near 4 MHz, not 5 to 15 MHz, as explained above.
-- The sine bench runs twelve periods and measures the last two. The lossy integrator's own pole (DC gain about 55 into the next stage) decays with about 5 us, and no input phase cancels it together with the fast pole.
-- Cf is 1.85 pF, not 2 pF, so that the unity-gain frequency is 2.0 MHz at tt with the source and the finite gain counted (ac bench, 2.01 MHz).
+- Mc connects the Cc node to the stage-2 gate end (cmg) and not to cmb. The top joins the two nets, so the circuit is the same, but the loop-gain break between cmb and cmg then cuts every common-mode path.
+- The correction current is 37 uA and each output branch 55 uA, where the plan had 25 and 100. The uncascoded tail's current follows its Vds, so the correction current, a difference of large currents, only stays within 30 percent when its nominal share is larger. The branches were lightened for noise.
+- The tail is 433 uA and the supply current 0.73 mA, where the plan had 250 uA and 0.9 mA or less for the whole IP. The pair takes most of the folding sinks' current for noise.
+- The common-mode crossover is 3 to 4 MHz, not 5 to 15 MHz.
+- The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
+- The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
+- The core is 0.061 mm2, not 0.05 mm2.
+- The sine bench runs thirty periods and measures the last two.
 
 ## Design failures
 
@@ -105,7 +162,36 @@ Each entry gives what was seen, its cause and the fix.
 12. The ff_hot common-mode margin was 58.7 degrees after the noise change, too close to the row for a core that is still to be extracted. Cc went from 0.5 to 0.75 pF, which gave 71 degrees, and the differential margin stayed at 80 degrees.
 13. The stretch noise row read 16.8 nV/rtHz at ff_hot. The input pair was doubled to 320/0.5, which raises its gm from 1.6 to 1.85 mS at the same current and gives 15.0 nV/rtHz.
 14. A trial with the folding sinks at twice the current density (250/2) gave 14.8 nV/rtHz at ff_hot but more than doubled the current of the long-channel devices on vbn, which put the output common mode 71 mV off. It was backed out.
+15. The reference feed drew 293 nA from vcmref at tt after R16's first fix (a plain PMOS mirror of an NMOS copy of the reference sink). The copy's drain sat 0.7 V above the reference sink's and the mirror's output 0.56 V below its diode, and these L = 4 devices move 3 to 5 percent a volt. The copy is now held near the reference sink's Vds by a split lvt cascode on the pairs' midpoints, and the mirror is L = 12.
+16. With the DDA bodies at VDD (one well a pair, the plan's choice), the 2 MHz common-mode line rose from 0.33 to 0.68 mV and cm_error from 0.76 to 1.97 mV at tt, because body effect makes each pair's threshold follow its source. With the body at the resistor midpoint it was 0.41 mV. Each device keeps its well at its own source, and the pairs are drawn as cross-quads of four wells.
+17. The first tracking cascode bias (a diode at twenty times the cascodes' density below the 25 kOhm drop) left the wide-swing reference's own cascode xmpc0 11 to 40 mV at ff_hot. Its Vsd is Vsg(xmp0) - Vsd(xmp0), and the lvt Vsg is only 0.47 V there. xmp0 became a plain diode, which scales every current by the same few percent, and the drop went.
+18. The margins bench found no operating point at the ss_cold upper peak ('singular matrix: check nodes xdrive.servo and outp'), and with a 1 GOhm leak a railed one at the ff_hot lower peak. The bench's servo now has a DC gain of 1000 (a 125 Ohm leak on its 1 F), which leaves 0.01 mV of error, and every bench that solves a peak converges at every corner. The margins bench prints no figure unless the servo met all three targets.
+19. noise_estimate read 13.6 nV/rtHz at tt after R14's referral. R14 expected the gate-source referral to remove the pair's Cgg from the noise gain, but a source in series with the gate also drives that Cgg, so its transfer is 1 + Cin/Cf as before. See the noise section for the four attempts.
+20. The 20-seed mismatch run gave 11.8 mV at its worst seed (sigma 2.3 mV) after the OTA was resized. The shifter sinks, DDA tails and stage-1 sinks went from L = 4 to L = 8 at four times the area, which gave 8.3 mV on the schematic.
+21. The skewed crossings took the vcmref current to 98 nA at fs_hot, because the feed cascode's Vgs and the pair's Vsg belong to different devices. Wider cascodes (7/1) centre the spread, 42 nA at fs_hot and 53 nA at sf_cold on the schematic.
+22. Drawn, the common-mode phase margin fell to 59.8 deg at ff_hot (66.6 on the schematic). Cc went from 0.75 to 1.0 pF.
+23. Drawn, the 2 MHz common-mode line rose from 0.35 to 1.15 mV at tt, over the 0.5 mV row. The extraction puts about 160 fF on each DDA source (the four wells, tail drains and wiring). The 1 MHz current through it crosses the pair's own nonlinearity into a 2 MHz current that the two pairs add. Removing only the caps of the source nodes from the extracted netlist gave 0.29 mV. The DDA tails went from 5 to 10 uA, since the line falls with the square of the tail current, and the line reads 0.35 mV extracted.
+24. The sine and startup benches probed the tail node as v(xdut.xcore.xota.cs). In the extracted core that net is xota_cs, and signoff maps only one level of hierarchy, so the probe failed. The tail margin is judged by the margins bench on the schematic, and the probes were removed.
+
+25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. This case is open, and listed in signoff/pending.
 
 ## Crossings
 
-`make crossings` runs every bench at four crossings of the specification's ranges: ss at -40 C and 1.98 V with high passives, ff at 85 C and 1.62 V with low passives, ss at -40 C and 1.62 V with low passives, and ff at 85 C and 1.98 V with high passives. Every binding row holds at all four. The worst figures are cm_error 1.34 mV, cm_loop_gain 71.9 dB, cm_phase_margin 72.9 deg, dm_phase_margin 78.9 deg, thd -70.7 dBc, function 1.76 deg and startup 2.89 us, and the correction current stays within 33.4 to 37.3 uA. The target exits non-zero, because it also judges the rows that hold only at tt (function_typ, ugf_typ, cm_line_2f, noise_estimate), whose figures move with the passives, and the stretch noise row, which reads 15.2 nV/rtHz at ff with high passives.
+`make crossings` runs every integrator bench on the extracted core, and the margins and noise_groups benches on the schematic, at six crossings: ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot), with typical passives. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
+
+| crossing | cm_error | cm_phase_margin | dm_phase_margin | thd | startup | vcmref_current | saturation_margin |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 0.89 mV | 91.7 deg | 69.1 deg | -83.3 dBc | 6.09 us | 81.3 nA | 62.8 mV |
+| ff_hot_low | 1.26 mV | 68.9 deg | 69.3 deg | -76.6 dBc | 4.85 us | 12.6 nA | 58.4 mV |
+| ss_cold_fast_rc | 1.14 mV | 84.9 deg | 66.6 deg | -85.9 dBc | 5.46 us | 41.5 nA | 61.1 mV |
+| ff_hot_slow_rc | 1.75 mV | 81.0 deg | 72.1 deg | -70.8 dBc | 5.92 us | 35.1 nA | 10.9 mV |
+| sf_cold | 125.7 mV | -11.9 deg | 69.8 deg | -56.9 dBc | not settled in 20 us | 62.1 nA | -30.7 mV |
+| fs_hot | 2.62 mV | 72.6 deg | 69.7 deg | -74.7 dBc | 5.53 us | 4.0 nA | 14.2 mV |
+
+The binding rows hold at the four crossings of process, supply, temperature and passives. The unity-gain frequency moves with the passives (1.51 to 2.73 MHz), as the rows that hold it only at tt expect. What misses, each listed in signoff/pending:
+
+- sf_cold: the common-mode loop is unstable on the extracted core (failure 25), and with it cm_error, thd, sine_amplitude, dm_mean and startup. The feed cascodes (xmfcna, xmfcnb) leave saturation at the peaks and the Mc replica sink (xmnv) at balance.
+- ss_cold_high: the vcmref current reads 81 nA against 50 nA, because the feed copy's Vds follows the supply.
+- ff_hot_slow_rc: the saturation margin is 10.9 mV (xmp1 at balance, the NMOS cascodes at the peaks), because the high resistors lift the folding nodes, which sit at iref times the bias resistor.
+- fs_hot: the stage-1 mirror output (xmmirb) keeps 14 mV of margin, because cmb rises toward VDD where stage 2 is slow.
+- sf_cold: the vcmref current reads 62 nA.
