@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ngspice_case import run_case
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "loopgain.py"
 CASES = ROOT / "tests" / "cases"
@@ -52,12 +54,7 @@ def simulate(tmp_path_factory):
         for name, value in (params or {}).items():
             text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
             assert count == 1
-        for old, new in edits:
-            assert old in text
-            text = text.replace(old, new)
-        (folder / "deck.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
+        run_case(folder, text, edits)
         done[key] = folder / f"loop_{case}.dat"
         return done[key]
 

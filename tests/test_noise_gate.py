@@ -1,9 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_case
 
 CASE = Path(__file__).resolve().parent / "cases" / "noise_gate.sp"
 BOLTZMANN = 1.380649e-23
@@ -14,15 +15,9 @@ def resistor_nv(ohms, celsius=27.0):
 
 
 def simulate(tmp_path, edits=()):
-    text = CASE.read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new)
-    (tmp_path / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.findall(r"^vn_nv\s*=\s*(\S+)", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout
+    output = run_case(tmp_path, CASE.read_text(), edits)
+    found = re.findall(r"^vn_nv\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1, output
     return float(found[0])
 
 

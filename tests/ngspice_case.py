@@ -1,0 +1,13 @@
+import subprocess
+
+
+def run_case(folder, text, edits=()):
+    # Writes a case deck with each (old, new) edit made once, runs ngspice on it
+    # in folder and returns its standard output.
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
