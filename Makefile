@@ -19,7 +19,10 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # defaults to the file name. A name key in integrator.toml moves this path.
 SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 
-.PHONY: sim check signoff build layout layout-png test clean crossings
+# The run named above the figures table. Set it when build/signoff is not from HEAD.
+DATASHEET_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+.PHONY: sim check signoff build layout layout-png test clean crossings datasheet
 
 # MAIN JOB
 sim: layout
@@ -137,4 +140,20 @@ crossings:
 	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot --samples 0 2>&1 | tee $(LOG_DIR)/crossings.log || status=$$?
 	$(SIGNOFF) sim sweeps/crossings_schematic.toml margins noise_groups \
 	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot 2>&1 | tee -a $(LOG_DIR)/crossings.log || status=$$?
+	exit $$status
+
+# DATASHEET
+# Outside CI: the curves and the figures table from the runs left in build/signoff.
+# The table is written even when a plot misses its input. figures.py rewrites the
+# block between the figures markers in README.md and doc/datasheet.md, and fails
+# when either has no markers.
+datasheet:
+	@status=0
+	$(PYTHON) doc/plots.py --run build/signoff/integrator --records doc/records --out doc || status=$$?
+	$(PYTHON) doc/figures.py --run "$(DATASHEET_RUN)" \
+	  --values "extracted core=build/signoff/integrator/spec" \
+	  --values "schematic=build/signoff/schematic/spec" \
+	  --values "drawn core=build/signoff/ota_core/spec" \
+	  --model-rows model_thd,dynamic_range \
+	  --update README.md --update doc/datasheet.md --out doc/figures.md || status=$$?
 	exit $$status
