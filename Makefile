@@ -22,7 +22,7 @@ SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 # The run named above the figures table. Set it when build/signoff is not from HEAD.
 DATASHEET_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: sim check signoff build layout layout-png test clean crossings datasheet
+.PHONY: sim check signoff build layout layout-png test clean crossings datasheet model-sweeps
 
 # MAIN JOB
 sim: layout
@@ -156,4 +156,18 @@ datasheet:
 	  --values "drawn core=build/signoff/ota_core/spec" \
 	  --model-rows model_thd,dynamic_range \
 	  --update README.md --update doc/datasheet.md --out doc/figures.md || status=$$?
+	exit $$status
+
+# MODEL RECORDS
+# Outside CI: the model bench at tt, the transistor sine at four amplitudes,
+# then THD against amplitude and frequency and the dynamic range against band
+# from the model, into doc/records. A failed point is written as failed.
+MODEL_RUN := build/signoff/integrator.sim.model/spec/model/tt
+SINE_SWEEP := build/signoff/integrator.sim.sine/spec/sine
+
+model-sweeps: layout
+	@status=0
+	$(SIGNOFF) sim $(CONFIG) model --corner tt || status=$$?
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 --at vpp=0.4,0.7,1.0,1.3 || status=$$?
+	$(PYTHON) model/sweeps.py --model-run $(MODEL_RUN) --sine-runs $(SINE_SWEEP) --out doc/records || status=$$?
 	exit $$status

@@ -3,6 +3,8 @@ Integrator sine: 1 MHz cosine, 1.0 Vpp differential out
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param vpp=1.0
+.csparam vpp={vpp}
 
 * SUPPLY AND REFERENCES
 vdd     vdd    0      {vdd}
@@ -38,10 +40,10 @@ print servo_t0_mv iref_headroom_v vcmref_na
 
 * AMPLITUDE AND PHASE
 * The output must start at its zero crossing, so the source phase is 90
-* degrees less the integrator's phase.
+* degrees less the integrator's phase. vpp is the differential output.
 ac lin 1 1meg 1meg
 let gain = (v(outp) - v(outn))/v(sigac)
-let amp_in_v = 0.5/mag(gain)
+let amp_in_v = vpp/2/mag(gain)
 let phase_in = pi/2 - ph(gain)
 print amp_in_v
 alter vamp dc = $&amp_in_v

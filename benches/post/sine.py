@@ -74,6 +74,46 @@ def wrap(degrees):
     return -((180 - degrees) % 360 - 180)
 
 
+def sine_figures(record, frequency, periods, target_vpp, harmonics=9):
+    part, points = window(record, frequency, periods)
+    if 2 * harmonics >= points:
+        fail(f"harmonic {harmonics} is not below half the sample rate")
+    time = part["time"]
+
+    differential = part["outp"] - part["outn"]
+    common = (part["outp"] + part["outn"]) / 2
+    spectrum = {k: harmonic(time, differential, frequency, k) for k in range(harmonics + 1)}
+    fundamental = spectrum[1]
+    drive = harmonic(time, part["vind"], frequency, 1)
+    if abs(fundamental) == 0 or abs(drive) == 0:
+        fail(f"no fundamental at {frequency:g} Hz in outp - outn or vind")
+
+    # THD
+    # The floor keeps the figure finite for a record with no distortion at all.
+    distortion = np.sqrt(sum(abs(spectrum[k]) ** 2 for k in range(2, harmonics + 1)))
+    thd = 20 * np.log10(max(distortion / abs(fundamental), 1e-15))
+
+    # DRIFT
+    # Mean differential output of the last period less that of the one before,
+    # so a slow mode still decaying in the window shows up.
+    split = time[-1] - 1 / frequency
+    drift = (mean_between(time, differential, split, time[-1])
+             - mean_between(time, differential, split - 1 / frequency, split))
+
+    # FIGURES
+    out_vpp = 2 * abs(fundamental)
+    return {
+        "cm_error_mv": 1e3 * np.max(abs(common - part["vref"])),
+        "thd_dbc": thd,
+        "phase_error_deg": wrap(np.degrees(np.angle(fundamental) - np.angle(drive)) - 90),
+        "out_vpp": out_vpp,
+        "amp_error_pct": 100 * (out_vpp - target_vpp) / target_vpp,
+        "dm_mean_mv": 1e3 * harmonic(time, differential, frequency, 0).real,
+        "cm_2f_mv": 1e3 * abs(harmonic(time, common, frequency, 2)),
+        "dm_drift_mv": 1e3 * drift,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the integrator sine transient.")
     parser.add_argument("--file", default=default_file(), help="wrdata file (default $SIGNOFF_DIR/sine.dat)")
@@ -86,43 +126,7 @@ def main(argv=None):
         fail("--freq and --target-vpp must be positive, --periods at least 2, --harmonics at least 2")
 
     record = read_record(args.file)
-    part, points = window(record, args.freq, args.periods)
-    if 2 * args.harmonics >= points:
-        fail(f"harmonic {args.harmonics} is not below half the sample rate")
-    time = part["time"]
-
-    differential = part["outp"] - part["outn"]
-    common = (part["outp"] + part["outn"]) / 2
-    spectrum = {k: harmonic(time, differential, args.freq, k) for k in range(args.harmonics + 1)}
-    fundamental = spectrum[1]
-    drive = harmonic(time, part["vind"], args.freq, 1)
-    if abs(fundamental) == 0 or abs(drive) == 0:
-        fail(f"no fundamental at {args.freq:g} Hz in outp - outn or vind")
-
-    # THD
-    # The floor keeps the figure finite for a record with no distortion at all.
-    distortion = np.sqrt(sum(abs(spectrum[k]) ** 2 for k in range(2, args.harmonics + 1)))
-    thd = 20 * np.log10(max(distortion / abs(fundamental), 1e-15))
-
-    # DRIFT
-    # Mean differential output of the last period less that of the one before,
-    # so a slow mode still decaying in the window shows up.
-    split = time[-1] - 1 / args.freq
-    drift = (mean_between(time, differential, split, time[-1])
-             - mean_between(time, differential, split - 1 / args.freq, split))
-
-    # FIGURES
-    out_vpp = 2 * abs(fundamental)
-    figures = {
-        "cm_error_mv": 1e3 * np.max(abs(common - part["vref"])),
-        "thd_dbc": thd,
-        "phase_error_deg": wrap(np.degrees(np.angle(fundamental) - np.angle(drive)) - 90),
-        "out_vpp": out_vpp,
-        "amp_error_pct": 100 * (out_vpp - args.target_vpp) / args.target_vpp,
-        "dm_mean_mv": 1e3 * harmonic(time, differential, args.freq, 0).real,
-        "cm_2f_mv": 1e3 * abs(harmonic(time, common, args.freq, 2)),
-        "dm_drift_mv": 1e3 * drift,
-    }
+    figures = sine_figures(record, args.freq, args.periods, args.target_vpp, args.harmonics)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,0 +1,262 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from numpy.polynomial import chebyshev
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import bench  # noqa: E402
+from integrator import Integrator, distortion, line  # noqa: E402
+from ota import BOLTZMANN, Ota, noise_fit, norton, pole_frequency  # noqa: E402
+from records import ModelError, admittances, printed, static_curve, table  # noqa: E402
+
+from ngspice_case import run_case  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SWING = 0.8
+
+
+def make_ota(gm=-1.2e-3, conductance=0.0, cubic=0.0, square=0.0, white=0.0, cin=0.0, cout=0.0, pole=1e15):
+    # Norton current I = gm vg - conductance vd - cubic vd^3 + square vd^2, per side
+    zero_input = chebyshev.poly2cheb([0.0, -conductance * SWING, square * SWING ** 2, -cubic * SWING ** 3])
+    return Ota(swing=SWING, transconductance=np.array([gm]), zero_input_current=zero_input, offset=0.0,
+               input_capacitance=cin, output_capacitance=cout, pole=pole, white_noise=white,
+               flicker_corner=0.0, flicker_exponent=1.0, common_mode=np.array([0.0]))
+
+
+def make_integrator(ota, cf=1.88e-12, rload=40e3, cload=2e-12):
+    return Integrator(ota=ota, rin=40e3, rsource=500.0, cf=cf, cnode=0.0, rload=rload, cload=cload,
+                      temperature=300.15)
+
+
+# INTEGRATOR
+def test_ideal_integrator_gain_and_unity_frequency():
+    # With a transconductance of 1e3 A/V the integrator is 1/(s (Rs + Rin) Cf)
+    integrator = make_integrator(make_ota(gm=-1e3))
+    ideal = 1 / (2 * math.pi * 40.5e3 * 1.88e-12)
+    assert abs(integrator.transfer(1e6)) == pytest.approx(ideal / 1e6, rel=1e-3)
+    assert integrator.unity_gain_frequency() == pytest.approx(ideal, rel=1e-3)
+
+
+def test_linear_steady_state_matches_small_signal():
+    integrator = make_integrator(make_ota(conductance=1.3e-6, cin=0.8e-12, cout=1.3e-12, pole=140e6))
+    out, _, amplitude = integrator.sine(0.5, 1e6)
+    assert line(out, 1) == pytest.approx(0.5, rel=1e-9)
+    assert amplitude == pytest.approx(0.5 / abs(integrator.transfer(1e6)), rel=1e-9)
+    assert distortion(out) < -200
+
+
+def test_memoryless_cubic_matches_direct_solution():
+    # Without capacitors the circuit is memoryless: vg = vs, and 2 I(vs, vd) = vd/RL
+    # is a cubic in vd at each instant, solved here directly.
+    gm, cubic, rload = -1.2e-3, 2e-6, 40e3
+    ota = make_ota(gm=gm, cubic=cubic)
+    integrator = Integrator(ota=ota, rin=40e3, rsource=500.0, cf=0.0, cnode=0.0, rload=rload, cload=0.0,
+                            temperature=300.15)
+    amplitude = 0.005
+    out, _ = integrator.steady_state(amplitude, 1e6, samples=64)
+    source = amplitude * np.cos(2 * np.pi * np.arange(64) / 64)
+    direct = []
+    for vs in source:
+        roots = np.roots([-2 * cubic, 0.0, -1 / rload, 2 * gm * vs])
+        direct.append(min(roots[abs(roots.imag) < 1e-12].real, key=lambda root: abs(root - 2 * gm * rload * vs)))
+    assert np.max(abs(out - np.array(direct))) < 1e-9
+    assert distortion(out) == pytest.approx(distortion(np.array(direct)), abs=0.01)
+    assert distortion(out) > -80
+
+
+def test_cubic_distortion_grows_with_amplitude_squared():
+    integrator = make_integrator(make_ota(conductance=1.3e-6, cubic=5e-6, cin=0.8e-12))
+    small = distortion(integrator.sine(0.25, 1e6)[0])
+    large = distortion(integrator.sine(0.5, 1e6)[0])
+    assert large - small == pytest.approx(20 * math.log10(4), abs=0.3)
+
+
+def test_steady_state_outside_the_transfer_fails():
+    with pytest.raises(ModelError, match="outside"):
+        make_integrator(make_ota()).sine(0.9, 1e6)
+
+
+def test_dynamic_range_of_resistors_alone():
+    integrator = make_integrator(make_ota(gm=-1e3))
+    band = 2e6 - 1e3
+    noise = 2 * 4 * BOLTZMANN * 300.15 * 40e3 * band
+    signal = (0.5 / abs(integrator.transfer(2e6))) ** 2 / 2
+    assert integrator.dynamic_range(1e3, 2e6, 0.5) == pytest.approx(10 * math.log10(signal / noise), abs=0.01)
+
+
+def test_dynamic_range_counts_ota_noise_over_signal_gain():
+    quiet = make_integrator(make_ota(gm=-1e3))
+    noisy = make_integrator(make_ota(gm=-1e3, white=40e-9))
+    # 40 nV/rtHz at the gates reaches the input as 40 nV |1 + s (Rs + Rin) Cf|
+    assert quiet.dynamic_range(1e3, 2e6, 0.5) - noisy.dynamic_range(1e3, 2e6, 0.5) > 3.0
+    for frequency in (1e3, 2e6):
+        gain = abs(1 + 2j * math.pi * frequency * 40.5e3 * 1.88e-12)
+        expected = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * 40e3 + (40e-9 * gain) ** 2)
+        assert noisy.input_noise(np.array([frequency]))[0] == pytest.approx(expected, rel=1e-4)
+
+
+def test_gain_droop_picks_the_lower_peak_either_way():
+    upper = make_ota(conductance=1.3e-6, square=4e-6)
+    lower = make_ota(conductance=1.3e-6, square=-4e-6)
+    droop = [bench.gain_droop(ota, 40e3, 0.5) for ota in (upper, lower)]
+    assert droop[0] == pytest.approx(droop[1], abs=1e-9)
+    gains = [upper.gain(peak, 40e3) for peak in (0.5, -0.5)]
+    assert droop[0] == pytest.approx(20 * math.log10(min(gains) / upper.gain(0.0, 40e3)), abs=1e-9)
+    assert droop[0] < -0.1
+
+
+def test_gain_of_a_known_norton():
+    ota = make_ota(gm=-1.2e-3, conductance=1.3e-6)
+    assert ota.gain(0.0, 40e3) == pytest.approx(1.2e-3 / (1 / 80e3 + 1.3e-6), rel=1e-9)
+
+
+# NORTON FROM TWO LOADS
+def test_norton_recovers_transconductance_and_output_current():
+    grid = np.linspace(-SWING, SWING, 161)
+    gm = -1.2e-3 * (1 - 0.05 * grid ** 2)
+    zero = -1.1e-6 * grid - 2e-6 * grid ** 3 + 3e-7 * grid ** 2
+    gates = [(grid / load - zero) / gm for load in (40e3, 160e3)]
+    transconductance, zero_input = norton(grid, gates[0], 40e3, gates[1], 160e3)
+    x = grid / SWING
+    assert np.max(abs(chebyshev.chebval(x, transconductance) / gm - 1)) < 1e-6
+    assert np.max(abs(chebyshev.chebval(x, zero_input) - zero)) < 1e-12
+    swapped = norton(grid, gates[1], 160e3, gates[0], 40e3)
+    assert np.allclose(swapped[0], transconductance) and np.allclose(swapped[1], zero_input)
+
+
+def test_norton_with_equal_loads_fails():
+    grid = np.linspace(-SWING, SWING, 11)
+    with pytest.raises(ModelError):
+        norton(grid, grid * 0.02, 40e3, grid * 0.02, 40e3)
+
+
+# STATIC TRANSFER
+def triangle_record(lag=0.0, span=0.02, points=4000):
+    # Gate triangle down, up and down; the output is the static curve of a gate
+    # voltage delayed by lag, as an output capacitance would make it.
+    time = np.linspace(0, 52e-6, points)
+    gate = np.interp(time, [0, 2e-6, 12e-6, 32e-6, 52e-6], [0, 0, -span, span, -span])
+    delayed = np.interp(time - lag, time, gate)
+    output = -50 * delayed - 800 * delayed ** 3
+    return {"time": time, "vg": gate, "vd": output, "vcm": 1e-3 * output ** 2}
+
+
+def test_static_curve_cancels_the_lag():
+    grid = np.linspace(-0.8, 0.8, 41)
+    exact = triangle_record()
+    lagging = triangle_record(lag=50e-9)
+    gate_exact, common_exact = static_curve(exact, grid)
+    gate_lagging, _ = static_curve(lagging, grid)
+    rising = {key: value[(lagging["time"] > 12e-6) & (lagging["time"] < 32e-6)] for key, value in lagging.items()}
+    one_way = np.interp(grid, rising["vd"], rising["vg"])
+    assert np.max(abs(one_way - gate_exact)) > 20e-6
+    assert np.max(abs(gate_lagging - gate_exact)) < 0.5e-6
+    assert np.max(abs(common_exact - 1e-3 * grid ** 2)) < 1e-5
+
+
+def test_static_curve_too_short_fails():
+    with pytest.raises(ModelError, match="covers"):
+        static_curve(triangle_record(span=0.005), np.linspace(-0.8, 0.8, 41))
+
+
+def test_static_curve_one_direction_fails():
+    record = triangle_record()
+    rising = {key: value[(record["time"] > 12e-6) & (record["time"] < 32e-6)] for key, value in record.items()}
+    with pytest.raises(ModelError, match="rising and falling"):
+        static_curve(rising, np.linspace(-0.5, 0.5, 11))
+
+
+# SMALL SIGNAL, SIGNS FROM NGSPICE
+def test_admittances_of_an_ideal_ota(tmp_path):
+    run_case(tmp_path, (CASES / "model_admittance.sp").read_text())
+    gate = table(tmp_path / "core_gate.dat", ("frequency", "igate", "iout"))
+    out = table(tmp_path / "core_out.dat", ("frequency", "iout"))
+    small = admittances(gate, out, 1.0)
+    assert np.allclose(small["cin"], 0.8e-12, rtol=1e-6)
+    assert np.allclose(small["gm"], -1.2e-3, rtol=1e-6)
+    assert np.allclose(small["gout"], 2.5e-6, rtol=1e-6)
+    assert np.allclose(small["cout"], 1.3e-12, rtol=1e-6)
+
+
+def test_table_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency vm\n 1e3 1e-8\n 1e4 1e-8\n")
+    with pytest.raises(ModelError, match="columns"):
+        table(path, ("frequency", "vn"))
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        table(tmp_path / "absent.dat", ("frequency", "vn"))
+
+
+def test_table_garbled_fails(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency vn\n 1e3 1e-8\n 1e4 nine\n")
+    with pytest.raises(SystemExit):
+        table(path, ("frequency", "vn"))
+
+
+def test_pole_from_phase():
+    frequency = np.geomspace(1e4, 1e8, 41)
+    gm = -1.2e-3 / (1 + 1j * frequency / 140e6)
+    assert pole_frequency(frequency, gm, 10e6) == pytest.approx(140e6, rel=1e-6)
+    with pytest.raises(ModelError, match="pole"):
+        pole_frequency(frequency, np.conj(gm), 10e6)
+
+
+# NOISE
+def test_noise_fit_recovers_white_and_flicker():
+    frequency = np.geomspace(100, 1e7, 51)
+    density = 8e-9 * np.sqrt(1 + (250e3 / frequency) ** 0.83)
+    white, corner, exponent, misfit = noise_fit(frequency, density, 1e3, 2e6)
+    assert white == pytest.approx(8e-9, rel=1e-3)
+    assert corner == pytest.approx(250e3, rel=0.02)
+    assert exponent == pytest.approx(0.83, abs=0.006)
+    assert misfit < 1e-3
+
+
+def test_noise_fit_too_few_points_fails():
+    with pytest.raises(ModelError, match="fewer"):
+        noise_fit(np.array([1e3, 1e4, 1e7]), np.array([1e-8, 1e-8, 1e-8]), 1e3, 2e6)
+
+
+# BENCH PLUMBING
+def test_printed_values():
+    text = "rin_ohm = 4.0e+04\ncf_pf = 1.887e+00\n"
+    assert printed(text, ("rin_ohm", "cf_pf"), "log") == {"rin_ohm": 4e4, "cf_pf": 1.887}
+    with pytest.raises(ModelError, match="0 times"):
+        printed(text, ("cload_pf",), "log")
+    with pytest.raises(ModelError, match="2 times"):
+        printed(text + text, ("rin_ohm",), "log")
+    with pytest.raises(ModelError, match="not a number"):
+        printed("rin_ohm = forty\n", ("rin_ohm",), "log")
+
+
+def test_assemble_puts_the_corner_first():
+    text = bench.assemble("benches/model/core_noise.sp", "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
+    assert "{vdd}" in text
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        bench.main([])
+    assert "SIGNOFF_DIR" not in os.environ
+
+
+def test_coverage_is_the_smaller_side_of_both_branches():
+    from records import coverage
+    record = triangle_record(span=0.01)
+    reach = 50 * 0.01 + 800 * 0.01 ** 3
+    assert coverage(record) == pytest.approx(reach, rel=2e-3)
+    shifted = dict(record, vd=record["vd"] + 0.1)
+    assert coverage(shifted) == pytest.approx(reach - 0.1, rel=3e-3)
