@@ -154,7 +154,7 @@ datasheet:
 	  --values "extracted core=build/signoff/integrator/spec" \
 	  --values "schematic=build/signoff/schematic/spec" \
 	  --values "drawn core=build/signoff/ota_core/spec" \
-	  --model-rows model_thd,dynamic_range \
+	  --model-rows model_thd,dynamic_range,model_noise \
 	  --update README.md --update doc/datasheet.md --out doc/figures.md || status=$$?
 	exit $$status
 

@@ -56,7 +56,7 @@ Faults in the plan
      - .noise on the top refers every source to the integrator input, where the two Rin alone give 36 nV/rtHz. vn_nv would read about 38 nV/rtHz while the OTA contributes about 9. The model would then count Rin twice and lose 3 dB of dynamic range.
      - Wrong noise and dynamic_range figures (stretch rows).
      - The noise deck holds bias and ota_core closed by Cf with an equal input capacitor, the inputs biased through 100 MOhm, and divides the output noise by the noise gain. The model counts Rin once.
-     - noise vn_nv at tt, within 30 percent of the estimate of 8 nV/rtHz (row noise_estimate). Met: 9.96 nV/rtHz, after the pair took most of the folding sinks' current (design notes, noise).
+     - noise vn_nv at tt, within 30 percent of the estimate of 8 nV/rtHz (row noise_estimate). Met: 9.96 nV/rtHz, after the pair took most of the folding sinks' current (design notes, noise). The model bench fits its own .noise run and counts the two Rin once (row model_noise, 9.92 nV/rtHz at tt). dynamic_range reads 73.9 dB at worst (ff_hot).
    * - R9
      - Into the 40 kOhm differential load the OTA gains only about 60. With the 500 Ohm sources the unity-gain frequency comes out near 1.85 MHz, close to the 1.8 MHz floor of function_typ.
      - Risk to function_typ.
@@ -138,7 +138,7 @@ The first cut was read at a review of its cells, benches, operating points and l
      - The sine window held a slow mode still decaying, which read as a second harmonic and a drifting mean.
      - Wrong figure.
      - The bench runs thirty periods and prints the drift of the mean differential output across the window.
-     - sine dm_drift_mv, at most 0.1 mV (row dm_drift). Met: -0.058 mV at ss_cold.
+     - sine dm_drift_mv, at most 0.1 mV (row dm_drift). Met: -0.058 mV at ss_cold. The model bench compares the model with the same settled window, and halving the time step and tightening reltol to 1e-4 move that THD by 0.02 dB at most (design notes, model).
    * - R16
      - vcmref drew 0.26 to 0.34 uA of DC current, 2.6 to 3.4 mV of common mode through a 10 kOhm reference.
      - Risk to cm_error in the modulator.

@@ -26,19 +26,25 @@ def number(text, path, line):
     return value
 
 
-def read_values(folder):
-    path = os.path.join(folder, "values.csv")
+def read_csv(path, header, refuse=fail):
+    # The lines after a header that must read exactly as given
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
     except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines or lines[0] != VALUES_HEADER:
-        fail(f"{path}: header must be {','.join(VALUES_HEADER)}")
+        refuse(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0] != header:
+        refuse(f"{path}: header must be {','.join(header)}")
+    return lines[1:]
+
+
+def read_values(folder):
+    path = os.path.join(folder, "values.csv")
+    lines = read_csv(path, VALUES_HEADER)
 
     # Rows keep the order of their first line.
     rows = {}
-    for line, fields in enumerate(lines[1:], start=2):
+    for line, fields in enumerate(lines, start=2):
         if not fields:
             continue
         if len(fields) != len(VALUES_HEADER) or not fields[0] or not fields[1]:

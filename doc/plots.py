@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -158,23 +157,21 @@ def plot_noise(run, out):
 
 # THD AGAINST AMPLITUDE
 def read_thd(path):
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines or lines[0] != THD_HEADER:
-        fail(f"{path}: header must be {','.join(THD_HEADER)}")
+    # A point that model/sweeps.py recorded as failed is left out of the plot.
+    def value(text, line):
+        if not text.strip() or text.startswith("failed"):
+            return np.nan
+        return figures.number(text, path, line)
 
     rows = []
-    for line, fields in enumerate(lines[1:], start=2):
+    for line, fields in enumerate(figures.read_csv(path, THD_HEADER, fail), start=2):
         if not fields:
             continue
         if len(fields) != len(THD_HEADER):
             fail(f"{path} line {line}: {len(fields)} fields, expected {len(THD_HEADER)}")
         amplitude = figures.number(fields[0], path, line)
-        model = figures.number(fields[1], path, line)
-        transistor = figures.number(fields[2], path, line) if fields[2].strip() else np.nan
+        model = value(fields[1], line)
+        transistor = value(fields[2], line)
         if amplitude <= 0:
             fail(f"{path} line {line}: amplitude must be positive")
         rows.append((amplitude, model, transistor))

@@ -106,6 +106,71 @@ Attempts 1 to 3 were run on the first cut's bias and cmfb. The split feed cascod
 
 The signal shifts the differential DC level a little, and the lossy integrator (DC gain about 55 into the next stage) settles to it with about 5 us. The sine bench runs thirty periods and measures the last two, and prints dm_drift_mv, the mean differential output of the last period less that of the one before (R15). The own row dm_drift asks for 0.1 mV or less, and the worst figure is -0.058 mV at ss_cold. With twelve periods it read -0.35 mV at ss_cold. The longer run costs about 170 s of CPU a sine run on the extracted core.
 
+## Model
+
+The model (`model/`) describes the OTA by the per-side current it drives out of outp and into outn, against the differential gate voltage vg and output vd:
+
+    I(vg, vd) = gm(vd) (vg - vos) + I0(vd)
+
+gm(vd) and I0(vd) are Chebyshev series over the measured swing. They come from the static transfer of bias and ota_core into two differential loads, 40 kOhm and 160 kOhm (20 and 80 kOhm a side, either side of the next stage's 40 kOhm). On each load I = vd/R, and I is linear in vg between them, because the integrator holds vg to a few millivolts. vos is the gate voltage that gives zero current at balance, which the model takes out as the benches' servo does. The rest of the OTA is linear: the gate and output capacitances (Cin, Co) and a single transconductance pole, from the core's admittances at balance, and its input-referred noise as S (1 + (fc/f)^a), fitted to a .noise spectrum from 1 kHz to 2 MHz. Rin, Cf, Rin's capacitance at the virtual ground, the 500 Ohm source and the next stage's load are simulated at the corner too (passives deck).
+
+The integrator is solved in differential variables with the elements of one side:
+
+    input:  (vs - vg)/(Rs + Rin) + s Cf (vd - vg) - s (Cin + Cnode) vg = 0
+    output: 2 I(vg', vd) - vd/RL - s (CL + Co) vd - s Cf (vd - vg) = 0
+
+where vg' is vg through the transconductance pole. The periodic steady state at 1 MHz comes from harmonic balance on 64 samples a period (Newton's method on the output samples), with the source amplitude set for 1.0 Vpp differential out, and the THD counts harmonics 2 to 9 as the sine bench does. The dynamic range is the input sine that gives 1.0 Vpp out at 2 MHz over the input-referred noise from 1 kHz to 2 MHz. The two Rin are counted once, as 2 x 4kTR in series with the source, and the OTA's noise over the signal gain, |1 + s (Rs + Rin) Cf| in the ideal case. The output common-mode error is the static one against swing, from the same transfer, and its 2 MHz line is the static curve's line carried to the output by the closed common-mode loop, T/(1 + T) at 2 MHz from the cmloop bench, as a sensing error would be.
+
+The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes about 380 s of CPU a corner, of which the transistor sine is 250 s and the transfer 86 s.
+
+The model against the transistors, from `signoff run signoff/integrator.toml` (bench model, extracted core):
+
+| corner | THD, model | THD, transistors | thd_error_db | phase error, model and transistors | ugf, model | 2 MHz CM line, model and transistors | dr_db |
+|---|---|---|---|---|---|---|---|
+| tt | -79.39 dBc | -80.35 dBc | 0.96 | 0.215 and 0.208 deg | 1.995 MHz | 0.12 and 0.35 mV | 76.2 dB |
+| ss_cold | -82.02 dBc | -83.46 dBc | 1.45 | -0.096 and -0.103 deg | 1.634 MHz | 0.56 and 0.49 mV | 78.7 dB |
+| ff_hot | -75.71 dBc | -76.48 dBc | 0.77 | 0.856 and 0.848 deg | 2.505 MHz | 0.22 and 0.76 mV | 73.9 dB |
+
+Its parameters in the same run:
+
+| corner | gm a side | loaded gain at balance | gain at the lower peak | Cin | Co | pole | white noise, flicker corner, exponent | Rin | Cf |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.22 mS | 39.0 dB | -0.76 dB | 0.81 pF | 1.34 pF | 143 MHz | 9.9 nV/rtHz at 1 MHz, 258 kHz, 0.83 | 40.0 kOhm | 1.887 pF |
+| ss_cold | 1.41 mS | 40.9 dB | -0.79 dB | 0.72 pF | 1.46 pF | 180 MHz | 8.0 nV/rtHz at 1 MHz, 387 kHz, 0.84 | 43.9 kOhm | 2.122 pF |
+| ff_hot | 1.08 mS | 36.9 dB | -0.76 dB | 0.90 pF | 1.22 pF | 109 MHz | 11.6 nV/rtHz at 1 MHz, 205 kHz, 0.82 | 35.5 kOhm | 1.665 pF |
+
+The Norton current is a Chebyshev series of degree 24, which fits the transfer into 40 kOhm within 0.031 percent of its range at every corner, and the noise law fits the spectrum within 2.6 percent of its power. The third harmonic dominates in both model and transistors, and it follows the gain's fall of about 0.8 dB at the peaks into the next stage's load, which the loop divides down. The model reads about 1 dB more distortion than the transistors at every corner. A series of degree 10 first gave -0.23, -0.43 and 0.50 dB, closer, but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, so the closer figure was an accident of the fit. The degree stays where the fit has converged (degrees 20 and 24 agree within 0.1 dB).
+
+The transistor THD that the model is held to comes from the settled window of the thirty-period sine (R15), and is converged. On the extracted core at tt, from copies of the sine bench's deck:
+
+| run | thd_dbc | CPU |
+|---|---|---|
+| as in the bench: step 1 ns, reltol 1e-3 | -80.345 | 266 s |
+| step 0.5 ns | -80.355 | 483 s |
+| reltol 1e-4 | -80.362 | 305 s |
+| step 0.5 ns and reltol 1e-4 | -80.355 | 581 s |
+
+The four ran side by side, so the CPU times are high. The THD moves by 0.02 dB at most, against the 1 dB that is allowed.
+
+The model holds the third harmonic (-80.7 dBc at tt in both) and the phase, but not the 2 MHz common-mode line at tt and ff_hot. There the line the transistors show is mostly dynamic: the 1 MHz current through the DDA source nodes crosses the pairs' nonlinearity (failure 23), which a static transfer does not hold. The model's line is a lower bound where the static part is small.
+
+Under the planted fault (below) the model's THD reads -74.7 dBc against -83.3 dBc for the transistors at tt (the fault run of the same sign-off). The fault lowers the OTA's gm by 37 percent and triples the 2 MHz common-mode line (1.04 mV), and we expect that the common-mode line, multiplied by the differential gain's dependence on the common mode, adds a third harmonic of the opposite sign that the static transfer does not hold. This was not checked further. The model's agreement stands at the design's corners, not for a circuit far from them.
+
+### Planted fault
+
+tests/faults/copy_resistor_width.patch draws the degenerated copy's resistor that feeds the PMOS reference at the 0.69 um width, a width that the generator offers next to the right one. Its resistance doubles, the copy carries well under iref and every OTA current follows it. The model's noise parameter moves from 9.9 to 11.8 nV/rtHz at tt and its gm from 1.22 to 0.77 mS, and the own row model_noise (the model's noise at 1 MHz within 30 percent of the design review's 8 nV/rtHz, at tt) catches it.
+
+### Records
+
+`make model-sweeps` runs the model bench and the transistor sine at four amplitudes at tt, and writes from the model the THD against amplitude and frequency and the dynamic range against band into doc/records (generated by model/sweeps.py). The records in doc/records were written by model/sweeps.py from the model bench's folder of the sign-off run at tt and the transistor sine runs of `make model-sweeps`:
+
+| output, Vpp differential | 0.4 | 0.7 | 1.0 | 1.3 |
+|---|---|---|---|---|
+| THD, model | -99.9 dBc | -88.8 dBc | -79.4 dBc | -66.5 dBc |
+| THD, transistors | -97.9 dBc | -91.1 dBc | -80.3 dBc | -66.6 dBc |
+
+The model follows the transistors within 2.3 dB from 0.4 to 1.3 Vpp. THD rises steeply above 1.0 Vpp (-61.0 dBc at 1.4 Vpp in the model), where the NMOS cascodes near the edge of saturation at the lower output. Against frequency at 1.0 Vpp the model's THD is -66.8 dBc at 100 kHz, -77.7 dBc at 500 kHz and -79.3 dBc at 2 MHz, because the feedback factor, Rin against 1/(s Cf), falls at low frequency, and with it the loop gain that divides the output stage's distortion. The dynamic range against the band edge (full scale fixed at 1.0 Vpp out at 2 MHz) is 84.8, 82.1, 79.2, 76.2 and 72.8 dB at 0.25, 0.5, 1, 2 and 4 MHz. No point failed.
+
 ## Layout
 
 The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks, stage-1 sinks and cascodes and the feed cascodes on vss, then the DDA tails, the feed mirror and the stage-1 mirror on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
@@ -174,6 +239,9 @@ Each entry gives what was seen, its cause and the fix.
 24. The sine and startup benches probed the tail node as v(xdut.xcore.xota.cs). In the extracted core that net is xota_cs, and signoff maps only one level of hierarchy, so the probe failed. The tail margin is judged by the margins bench on the schematic, and the probes were removed.
 
 25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. This case is open, and listed in signoff/pending.
+
+26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU, once the rising and falling branches are averaged, which cancels the output capacitance's lag.
+27. Under the planted fault the transfer into 160 kOhm reached only +/-0.70 V, and the model bench stopped, because it asked for +/-0.8 V. The bench now fits the range that both transfers cover, up to 0.8 V, and stops only below 0.6 V, the sine's peak with room for its harmonics. The triangle into 160 kOhm was widened from 10 to 15 mV.
 
 ## Crossings
 
