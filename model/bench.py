@@ -100,8 +100,8 @@ def build(folder, passives_log, temperature):
     if noise_misfit > NOISE_TOLERANCE:
         fail(f"white and flicker noise misfit the spectrum by {100 * noise_misfit:.1f} %")
 
-    # The servo of the benches takes out the offset, and so does the model: the
-    # gate voltage that gives zero current at balance.
+    # The benches' servo takes out the offset, and so does the model: its gate
+    # voltage is shifted so that no current flows at balance.
     x = grid / swing
     gm = chebyshev.chebval(x, transconductance)
     zero = chebyshev.chebval(x, zero_input)

@@ -16,7 +16,7 @@ class Ota:
     swing: float                # largest |vd| that the transfer covers, V
     transconductance: object    # Chebyshev series on vd / swing, A/V
     zero_input_current: object  # Chebyshev series on vd / swing, A at vg = 0
-    offset: float               # gate voltage that gives zero current at vd = 0, V
+    offset: float               # I0(0)/gm(0), the gate offset that the servo takes out, V
     input_capacitance: float    # at each gate, F
     output_capacitance: float   # at each output, F
     pole: float                 # of the transconductance (folding node), Hz
