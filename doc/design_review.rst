@@ -66,7 +66,7 @@ Faults in the plan
      - The CPU budget of the plan left out 20 mismatch seeds of sine at tt (600 s), the nominal benches (240 s), the model bench (60 s a corner) and the faults (about 8 minutes). The total is about 25 minutes, not 20.
      - Risk to the 30 minute CI target.
      - The plan budgets each bench. signoff runs the simulations side by side on the cores, and the sine window is the shortest that settles.
-     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. .ci/run on a fresh clone with an empty HOME took 18 minutes of wall time and 124 minutes of CPU on 8 cores, most of it the 23 sine runs on the extracted core.
+     - The wall and CPU time printed by .ci/run. The wall time must stay under 30 minutes on 8 cores. With the model bench (about 350 s of CPU a corner, 250 s of it the transistor sine) and its fault (one more model run at tt), .ci/run on a fresh clone of the revision that added them, with an empty HOME, took 1662 s of wall time and 9291 s of CPU on 8 cores. The integrator's spec rows took 1241 s of it and its fault 340 s.
    * - R11
      - With the n-well of the input pair at VDD, body effect raises the pair threshold by about 0.07 V at ss_cold. That takes most of the 0.24 V left for the tail at 1.62 V.
      - Risk to every row at ss_cold.

@@ -121,7 +121,7 @@ The integrator is solved in differential variables with the elements of one side
 
 where vg' is vg through the transconductance pole. The periodic steady state at 1 MHz comes from harmonic balance on 64 samples a period (Newton's method on the output samples), with the source amplitude set for 1.0 Vpp differential out, and the THD counts harmonics 2 to 9 as the sine bench does. The dynamic range is the input sine that gives 1.0 Vpp out at 2 MHz over the input-referred noise from 1 kHz to 2 MHz. The two Rin are counted once, as 2 x 4kTR in series with the source, and the OTA's noise over the signal gain, |1 + s (Rs + Rin) Cf| in the ideal case. The output common-mode error is the static one against swing, from the same transfer, and its 2 MHz line is the static curve's line carried to the output by the closed common-mode loop, T/(1 + T) at 2 MHz from the cmloop bench, as a sensing error would be.
 
-The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes about 380 s of CPU a corner, of which the transistor sine is 250 s and the transfer 86 s.
+The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes about 350 s of CPU a corner in CI, of which the transistor sine is 250 s and the transfer 60 s.
 
 The model against the transistors, from `signoff run signoff/integrator.toml` (bench model, extracted core):
 
@@ -240,7 +240,7 @@ Each entry gives what was seen, its cause and the fix.
 
 25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. This case is open, and listed in signoff/pending.
 
-26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU, once the rising and falling branches are averaged, which cancels the output capacitance's lag.
+26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU at a 10 ns step (about 50 s at the 20 ns step now used, which moves the model THD by 0.001 dB), once the rising and falling branches are averaged, which cancels the output capacitance's lag.
 27. Under the planted fault the transfer into 160 kOhm reached only +/-0.70 V, and the model bench stopped, because it asked for +/-0.8 V. The bench now fits the range that both transfers cover, up to 0.8 V, and stops only below 0.6 V, the sine's peak with room for its harmonics. The triangle into 160 kOhm was widened from 10 to 15 mV.
 
 ## Crossings
