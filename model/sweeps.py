@@ -20,11 +20,26 @@ def fail(message):
     sys.exit(f"sweeps: {message}")
 
 
+def run_temperature(folder):
+    # The .temp line of the header that signoff wrote for the model run
+    header = Path(folder) / "header.spice"
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", header.read_text(), re.MULTILINE) if header.is_file() else []
+    if len(found) != 1:
+        fail(f"{header}: no single .temp line")
+    try:
+        return float(found[0])
+    except ValueError:
+        fail(f"{header}: .temp {found[0]} is not a number")
+
+
 def transistor_thd(folder):
     # thd_dbc of each sine run at an amplitude, from its post log; a run
     # that printed none is recorded as failed.
+    runs = sorted(Path(folder).glob("tt_vpp_*"))
+    if not runs:
+        fail(f"{folder} holds no tt_vpp_* sine run")
     results = {}
-    for run in sorted(Path(folder).glob("tt_vpp_*")):
+    for run in runs:
         amplitude = float(run.name.removeprefix("tt_vpp_"))
         log = run / "post.log"
         found = re.findall(r"^thd_dbc\s*=\s*(\S+)", log.read_text(), re.MULTILINE) if log.is_file() else []
@@ -44,7 +59,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records from the model: THD and dynamic range.")
     parser.add_argument("--model-run", required=True, help="run folder of the model bench at tt")
     parser.add_argument("--sine-runs", help="folder holding the sine bench's tt_vpp_* runs")
-    parser.add_argument("--temperature", type=float, default=27.0, help="of the model run, C")
     parser.add_argument("--out", required=True, help="folder for the CSV records")
     args = parser.parse_args(argv)
     folder = Path(args.model_run)
@@ -53,7 +67,7 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
 
     try:
-        integrator, _, _ = bench.build(folder, (folder / "passives.log").read_text(), args.temperature)
+        integrator, _, _ = bench.build(folder, (folder / "passives.log").read_text(), run_temperature(folder))
     except ModelError as error:
         fail(str(error))
 

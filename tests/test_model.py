@@ -260,3 +260,29 @@ def test_coverage_is_the_smaller_side_of_both_branches():
     assert coverage(record) == pytest.approx(reach, rel=2e-3)
     shifted = dict(record, vd=record["vd"] + 0.1)
     assert coverage(shifted) == pytest.approx(reach - 0.1, rel=3e-3)
+
+
+# RECORDS FROM THE MODEL
+def test_sweeps_reads_each_amplitude_and_marks_a_failed_run(tmp_path):
+    import sweeps
+    for amplitude, text in (("0.4", "thd_dbc = -97.9\n"), ("1.3", "thd_dbc = -66.6\n"), ("0.7", "cm_error_mv = 1\n")):
+        (tmp_path / f"tt_vpp_{amplitude}").mkdir()
+        (tmp_path / f"tt_vpp_{amplitude}" / "post.log").write_text(text)
+    found = sweeps.transistor_thd(tmp_path)
+    assert found[0.4] == -97.9 and found[1.3] == -66.6
+    assert found[0.7].startswith("failed")
+
+
+def test_sweeps_without_sine_runs_fails(tmp_path):
+    import sweeps
+    with pytest.raises(SystemExit, match="no tt_vpp_"):
+        sweeps.transistor_thd(tmp_path)
+
+
+def test_sweeps_takes_the_run_temperature(tmp_path):
+    import sweeps
+    (tmp_path / "header.spice").write_text("* ff_hot\n.option seed=1\n.temp 85\n.param vdd=1.98\n")
+    assert sweeps.run_temperature(tmp_path) == 85.0
+    (tmp_path / "header.spice").write_text("* ff_hot\n.param vdd=1.98\n")
+    with pytest.raises(SystemExit, match="temp"):
+        sweeps.run_temperature(tmp_path)

@@ -242,6 +242,8 @@ Each entry gives what was seen, its cause and the fix.
 
 26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU at a 10 ns step (about 50 s at the 20 ns step now used, which moves the model THD by 0.001 dB), once the rising and falling branches are averaged, which cancels the output capacitance's lag.
 27. Under the planted fault the transfer into 160 kOhm reached only +/-0.70 V, and the model bench stopped, because it asked for +/-0.8 V. The bench now fits the range that both transfers cover, up to 0.8 V, and stops only below 0.6 V, the sine's peak with room for its harmonics. The triangle into 160 kOhm was widened from 10 to 15 mV.
+28. The model's Norton current was first a Chebyshev series of degree 10. It gave the closest THD agreement at 1.0 Vpp (-0.23 dB at tt), but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, because it smeared the gain's knee near the swing's edge over the whole range. The series is now of degree 24, where the fit has converged (0.031 percent at worst), and the bench stops above 0.1 percent of misfit.
+29. A signoff run of ota_core.toml failed with no layout file, because `make model-sweeps`, started beside it, runs `make layout`, which removes build/layout before it draws again. Nothing was wrong with the core, and the rerun passed. make targets that depend on layout must not run beside a sign-off run, since the layout script writes into build/layout itself.
 
 ## Crossings
 
