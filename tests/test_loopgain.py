@@ -20,24 +20,35 @@ specification.loader.exec_module(loopgain)
 
 # ANALYTIC LOOPS
 # Values of the .param lines in tests/cases/loop_single.sp and loop_diff.sp
-SINGLE = dict(a0=1000, r1=1e3, c1=159.155e-9, rs=1e3, conductance=1 / 1e3, cl=318.31e-12)
+SINGLE = dict(a0=1000, r1=1e3, c1=159.155e-9, r2=1e3, c2=7.95775e-12, rs=1e3, conductance=1 / 1e3, cl=318.31e-12)
 DIFFERENTIAL = dict(SINGLE, conductance=1 / 2e3 + 2 / 2e3)
 
+# Pole of tests/cases/loop_triple.sp, whose three sections each have a time constant of 1k by 159.155p
+TRIPLE_POLE = 1 / (2 * np.pi * 1e3 * 159.155e-12)
 
-def analytic_gain(frequency, a0, r1, c1, rs, conductance, cl):
+
+def analytic_gain(frequency, a0, r1, c1, r2, c2, rs, conductance, cl):
     s = 2j * np.pi * frequency
     load = 1 / (conductance + s * cl)
-    return a0 / (1 + s * r1 * c1) * load / (rs + load)
+    return a0 / (1 + s * r1 * c1) / (1 + s * r2 * c2) * load / (rs + load)
+
+
+def bisect(above, low=1.0, high=1e10):
+    # frequency where above turns from true to false
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if above(middle) else (low, middle)
+    return low
 
 
 def analytic(**values):
-    # margin, crossover and DC gain of the two-pole loop, |T| falling through one once
-    low, high = 1.0, 1e10
-    for _ in range(200):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if abs(analytic_gain(middle, **values)) > 1 else (low, middle)
-    margin = 180 + np.degrees(np.angle(analytic_gain(low, **values)))
-    return margin, low, 20 * np.log10(abs(analytic_gain(0.0, **values)))
+    # Phase margin, crossover, DC gain, gain margin and its frequency of the three-pole loop.
+    # |T| falls through one once, and the phase falls through -180 deg once, where Im T turns positive.
+    xover = bisect(lambda frequency: abs(analytic_gain(frequency, **values)) > 1)
+    margin = 180 + np.degrees(np.angle(analytic_gain(xover, **values)))
+    gain_frequency = bisect(lambda frequency: analytic_gain(frequency, **values).imag < 0)
+    gain_margin = -20 * np.log10(abs(analytic_gain(gain_frequency, **values)))
+    return margin, xover, 20 * np.log10(abs(analytic_gain(0.0, **values))), gain_margin, gain_frequency
 
 
 # SIMULATION
@@ -76,19 +87,23 @@ def refused(*argv):
 
 # KNOWN LOOPS
 def test_single_break_matches_analytic(simulate, capsys):
-    margin, xover, gain = analytic(**SINGLE)
+    margin, xover, gain, gain_margin, gain_frequency = analytic(**SINGLE)
     result = figures(capsys, f"cm={simulate('single')}", "--gain", "cm")
     assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert result["pm_cm_deg"] == pytest.approx(margin, abs=0.5)
     assert result["gain_db"] == pytest.approx(gain, abs=0.1)
     assert result["gain_cm_db"] == pytest.approx(gain, abs=0.1)
     assert result["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
+    assert result["gm_cm_db"] == result["gm_db"] == pytest.approx(gain_margin, abs=0.1)
+    assert result["gm_cm_mhz"] == result["gm_mhz"] == pytest.approx(gain_frequency / 1e6, rel=0.02)
 
 
 def test_single_break_needs_both_injections(simulate):
-    # At this break neither injection alone gives T, so the case can tell a wrong formula
-    margin = analytic(**SINGLE)[0]
-    frequency, vectors = loopgain.read_loop(simulate("single"))
+    # At this break neither injection alone gives T, so the case can tell a wrong formula.
+    # The loop is taken without its third pole (c2 of 0), which leaves no gain margin but keeps
+    # the voltage-injection gain above 0 dB over the whole sweep.
+    margin = analytic(**dict(SINGLE, c2=0))[0]
+    frequency, vectors = loopgain.read_loop(simulate("single", {"c2": 0}))
     unit = loopgain.unit_responses(vectors, "single")
     assert min(loopgain.crossings(frequency, loopgain.tian_gain(unit)))[0] == pytest.approx(margin, abs=0.5)
     # Voltage injection alone never crosses 0 dB here, and current injection alone is 5 degrees high
@@ -99,7 +114,7 @@ def test_single_break_needs_both_injections(simulate):
 def test_double_gain_is_6db_higher(simulate, capsys):
     base = figures(capsys, f"cm={simulate('single')}", "--gain", "cm")
     double = figures(capsys, f"cm={simulate('single', {'a0': 2000})}", "--gain", "cm")
-    margin, xover, _ = analytic(**dict(SINGLE, a0=2000))
+    margin, xover = analytic(**dict(SINGLE, a0=2000))[:2]
     assert double["gain_db"] - base["gain_db"] == pytest.approx(20 * np.log10(2), abs=0.1)
     assert double["xover_mhz"] > 1.2 * base["xover_mhz"]
     assert double["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
@@ -107,11 +122,13 @@ def test_double_gain_is_6db_higher(simulate, capsys):
 
 
 def test_differential_break_matches_analytic(simulate, capsys):
-    margin, xover, gain = analytic(**DIFFERENTIAL)
+    margin, xover, gain, gain_margin, gain_frequency = analytic(**DIFFERENTIAL)
     result = figures(capsys, f"dm={simulate('diff')}", "--gain", "dm")
     assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert result["gain_db"] == pytest.approx(gain, abs=0.1)
     assert result["xover_mhz"] == pytest.approx(xover / 1e6, rel=0.01)
+    assert result["gm_db"] == pytest.approx(gain_margin, abs=0.1)
+    assert result["gm_mhz"] == pytest.approx(gain_frequency / 1e6, rel=0.02)
 
 
 def test_differential_break_in_phase_is_refused(simulate):
@@ -125,11 +142,15 @@ def test_turned_round_probe_is_refused(simulate):
     assert "turned round" in refused(f"cm={path}")
 
 
-def test_positive_feedback_gives_negative_margin(simulate, capsys):
-    # The same loop with the sign of a0 flipped: its margin is the healthy one less 180
-    result = figures(capsys, f"cm={simulate('single', {'a0': -1000})}")
-    assert result["pm_deg"] == pytest.approx(analytic(**SINGLE)[0] - 180, abs=0.5)
-    assert result["pm_deg"] < 0
+def test_positive_feedback_gives_negative_margin(simulate):
+    # The same loop with the sign of a0 flipped: its margin is the healthy one less 180.
+    # Its phase starts at -180 deg and only falls from there, so the script refuses it.
+    path = simulate("single", {"a0": -1000})
+    frequency, vectors = loopgain.read_loop(path)
+    margin = min(loopgain.crossings(frequency, loopgain.tian_gain(loopgain.unit_responses(vectors, path))))[0]
+    assert margin == pytest.approx(analytic(**SINGLE)[0] - 180, abs=0.5)
+    assert margin < 0
+    assert "never crosses -180 deg" in refused(f"cm={path}")
 
 
 @pytest.mark.parametrize("order", [("bal", "peak"), ("peak", "bal")])
@@ -143,10 +164,57 @@ def test_worst_margin_and_lowest_gain_in_both_orders(simulate, capsys, order):
         assert result[f"pm_{label}_deg"] == pytest.approx(expected[label][0], abs=0.5)
         assert result[f"xover_{label}_mhz"] == pytest.approx(expected[label][1] / 1e6, rel=0.01)
         assert result[f"gain_{label}_db"] == pytest.approx(expected[label][2], abs=0.1)
+        assert result[f"gm_{label}_db"] == pytest.approx(expected[label][3], abs=0.1)
+        assert result[f"gm_{label}_mhz"] == pytest.approx(expected[label][4] / 1e6, rel=0.02)
     assert expected["peak"][0] < expected["bal"][0] - 10
     assert result["pm_deg"] == pytest.approx(expected["peak"][0], abs=0.5)
     assert result["xover_mhz"] == pytest.approx(expected["peak"][1] / 1e6, rel=0.01)
     assert result["gain_db"] == pytest.approx(expected["bal"][2], abs=0.1)
+
+
+# GAIN MARGIN
+# The three-pole loop reaches -180 deg at sqrt(3) times its pole, where |T| is an eighth of a0 rl / (rs + rl)
+@pytest.mark.parametrize("a0", [8, 4])
+def test_three_equal_poles(simulate, capsys, a0):
+    result = figures(capsys, f"cm={simulate('triple', {'a0': a0})}")
+    assert result["gm_cm_db"] == result["gm_db"] == pytest.approx(20 * np.log10(8 / (a0 / 2)), abs=0.1)
+    assert result["gm_cm_mhz"] == result["gm_mhz"] == pytest.approx(np.sqrt(3) * TRIPLE_POLE / 1e6, rel=0.02)
+
+
+def test_shelf_above_0db_gives_negative_margin(simulate, capsys):
+    # A coupling corner at 1 kHz makes |T| rise through 0 dB near 60 Hz and stay above it past
+    # the -180 deg point. The corner moves the margin by less than 0.01 dB.
+    result = figures(capsys, f"cm={simulate('triple', {'a0': 32, 'ch': '159.155p'})}")
+    assert result["gm_db"] == pytest.approx(20 * np.log10(8 / 16), abs=0.1)
+    assert result["gm_mhz"] == pytest.approx(np.sqrt(3) * TRIPLE_POLE / 1e6, rel=0.02)
+    assert result["pm_deg"] < 0
+
+
+def test_unstable_three_poles_is_refused(simulate):
+    # Above a0 of 16, |T| falls through 0 dB only after the -180 deg point, so no crossing counts
+    assert "cm: phase never crosses -180 deg" in refused(f"cm={simulate('triple', {'a0': 32})}")
+
+
+def test_two_poles_is_refused(simulate):
+    path = simulate("single", {"c2": 0})
+    message = refused(f"cm={path}")
+    assert "cm: phase never crosses -180 deg" in message
+    assert "between 10 and 1e+09 Hz" in message and str(path) in message
+
+
+@pytest.mark.parametrize("order", [("three", "peak"), ("peak", "three")])
+def test_worst_gain_margin_in_both_orders(simulate, capsys, order):
+    # The three-pole label has the worse gain margin, the peak label the worse phase margin
+    files = {"three": simulate("triple", {"a0": 4}), "peak": simulate("single", {"a0": 2000, "cl": "1273.24p"})}
+    peak = analytic(**dict(SINGLE, a0=2000, cl=4 * 318.31e-12))
+    three = 20 * np.log10(4)
+    result = figures(capsys, *[f"{label}={files[label]}" for label in order])
+    assert result["gm_three_db"] == pytest.approx(three, abs=0.1)
+    assert result["gm_peak_db"] == pytest.approx(peak[3], abs=0.1)
+    assert peak[3] > three + 10
+    assert result["gm_db"] == result["gm_three_db"]
+    assert result["gm_mhz"] == result["gm_three_mhz"] == pytest.approx(np.sqrt(3) * TRIPLE_POLE / 1e6, rel=0.02)
+    assert result["pm_deg"] == result["pm_peak_deg"] < result["pm_three_deg"] - 10
 
 
 # SEVERAL CROSSINGS
@@ -191,10 +259,11 @@ def write_loop(path, frequency, gain, source=1e3, load=1e3):
 
 
 @pytest.mark.parametrize("values, worst", [
-    (dict(a0=1e3, poles=[1e3, 30e6, 30e6, 30e6], zero_pair=(3e6, 0.5)), 2),
-    (dict(a0=1e3, poles=[1e3, 0.8e6, 100e6, 100e6, 100e6], zero_pair=(3e6, 0.5), zeros=[3e6]), 0),
+    (dict(a0=1e3, poles=[1e3, 30e6, 30e6, 30e6, 3e9], zero_pair=(3e6, 0.5)), 2),
+    (dict(a0=1e3, poles=[1e3, 0.8e6, 100e6, 100e6, 100e6, 3e9], zero_pair=(3e6, 0.5), zeros=[3e6]), 0),
 ], ids=["worst last", "worst first"])
 def test_worst_of_several_crossings(tmp_path, capsys, values, worst):
+    # The pole at 3 GHz takes the phase through -180 deg inside the band, so the record has a gain margin
     expected = rational_crossings(**values)
     assert len(expected) == 3 and min(expected) == expected[worst]
     assert sorted(margin for margin, _ in expected)[1] > expected[worst][0] + 10
@@ -204,6 +273,26 @@ def test_worst_of_several_crossings(tmp_path, capsys, values, worst):
     assert result["pm_cm_deg"] == pytest.approx(expected[worst][0], abs=0.5)
     assert result["xover_cm_mhz"] == pytest.approx(expected[worst][1] / 1e6, rel=0.01)
     assert result["pm_deg"] == pytest.approx(expected[worst][0], abs=0.5)
+
+
+def piecewise(frequency, phase, level, knots=(0, 0.5, 1, 2, 3, 4, 5, 10)):
+    # T with phase and dB linear in log frequency between knots, so interpolation is exact
+    x = np.log10(frequency)
+    return 10 ** (np.interp(x, knots, level) / 20) * np.exp(1j * np.radians(np.interp(x, knots, phase)))
+
+
+# The phase dips through -180 deg at 2.5 and 4 Hz while |T| is far above 0 dB, which must not
+# count, then crosses -180 deg at 10 ** 2.5, 10 ** 3.5 and 10 ** 4.5 Hz.
+@pytest.mark.parametrize("level, margin, frequency", [
+    ([40, 30, 10, -10, -20, -30, -40, -90], 15, 10 ** 2.5),
+    ([40, 30, 10, -10, -50, -40, -10, -10], 25, 10 ** 4.5),
+], ids=["worst first", "worst last"])
+def test_worst_of_several_phase_crossings(tmp_path, capsys, level, margin, frequency):
+    grid = np.logspace(0, 10, 1001)
+    gain = piecewise(grid, [-100, -200, -100, -150, -210, -150, -210, -210], level)
+    result = figures(capsys, f"cm={write_loop(tmp_path / 'loop.dat', grid, gain)}")
+    assert result["gm_cm_db"] == result["gm_db"] == pytest.approx(margin, abs=0.1)
+    assert result["gm_cm_mhz"] == result["gm_mhz"] == pytest.approx(frequency / 1e6, rel=0.02)
 
 
 # REFUSED INPUT
@@ -241,7 +330,17 @@ def test_garbled_file(simulate, tmp_path, change):
 def test_no_crossing_in_range(simulate, tmp_path):
     path = edited(simulate, tmp_path, lambda lines: [line for line in lines if line.split()[0] == "frequency"
                                                      or float(line.split()[0]) < 1e4])
-    assert "never crosses" in refused(f"cm={path}")
+    assert "|T| never crosses 0 dB" in refused(f"cm={path}")
+
+
+def test_no_phase_crossing_in_range(simulate, tmp_path):
+    # Cut at 2 MHz, the record passes 0 dB near 0.45 MHz but stops short of -180 deg near 4.5 MHz
+    path = edited(simulate, tmp_path, lambda lines: [line for line in lines if line.split()[0] == "frequency"
+                                                     or float(line.split()[0]) < 2e6])
+    frequency = loopgain.read_loop(path)[0]
+    message = refused(f"cm={path}")
+    assert "cm: phase never crosses -180 deg" in message
+    assert f"between 10 and {frequency[-1]:g} Hz" in message
 
 
 def test_bad_arguments(simulate):
@@ -258,7 +357,8 @@ def test_command_line(simulate, tmp_path):
                          capture_output=True, text=True, env=environment)
     assert run.returncode == 0, run.stderr
     assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == [
-        "pm_cm_deg", "xover_cm_mhz", "gain_cm_db", "pm_deg", "xover_mhz", "gain_db"]
+        "pm_cm_deg", "xover_cm_mhz", "gain_cm_db", "gm_cm_db", "gm_cm_mhz",
+        "pm_deg", "xover_mhz", "gm_db", "gm_mhz", "gain_db"]
     run = subprocess.run([sys.executable, str(SCRIPT), "cm=absent.dat"], cwd=ROOT,
                          capture_output=True, text=True, env=environment)
     assert run.returncode != 0 and "cannot read" in run.stderr

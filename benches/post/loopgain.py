@@ -68,13 +68,17 @@ def current_gain(unit):
     return -a / (1 + a)
 
 
-def crossings(frequency, gain):
+def phase_degrees(gain):
     # Phase starts in (-270, 90] degrees, so a loop that is positive feedback at low
     # frequency starts near -180 and its margin comes out negative.
     phase = np.unwrap(np.angle(gain))
     if phase[0] > np.pi / 2:
         phase -= 2 * np.pi
-    phase = np.degrees(phase)
+    return np.degrees(phase)
+
+
+def crossings(frequency, gain):
+    phase = phase_degrees(gain)
     level = 20 * np.log10(abs(gain))
     result = []
     for k in np.nonzero((level[:-1] > 0) != (level[1:] > 0))[0]:
@@ -82,6 +86,21 @@ def crossings(frequency, gain):
         log_frequency = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
         margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
         result.append((margin, 10 ** log_frequency))
+    return result
+
+
+def gain_margins(frequency, gain, start):
+    # Phase crossings of -180 + 360 k degrees at or above start, as (margin, frequency).
+    # Unwrapped phase moves less than half a turn a step, so a step crosses one boundary at most.
+    turns = (phase_degrees(gain) + 180) / 360
+    level = 20 * np.log10(abs(gain))
+    result = []
+    for k in np.nonzero(np.floor(turns[:-1]) != np.floor(turns[1:]))[0]:
+        boundary = max(np.floor(turns[k]), np.floor(turns[k + 1]))
+        fraction = (boundary - turns[k]) / (turns[k + 1] - turns[k])
+        log_frequency = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
+        if 10 ** log_frequency >= start:
+            result.append((-level[k] - fraction * (level[k + 1] - level[k]), 10 ** log_frequency))
     return result
 
 
@@ -101,11 +120,21 @@ def measure(label, path):
     if not found:
         fail(f"{label}: |T| never crosses 0 dB between {frequency[0]:g} and {frequency[-1]:g} Hz")
     margin, xover = min(found)
-    return margin, xover, 20 * np.log10(abs(gain[0]))
+
+    # Gain margin is taken only above the first 0 dB crossing, because a conditionally stable
+    # loop can pass -180 deg below it with gain to spare. A record with no -180 deg crossing
+    # there is refused rather than passed without a margin.
+    start = found[0][1]
+    margins = gain_margins(frequency, gain, start)
+    if not margins:
+        fail(f"{label}: phase never crosses -180 deg above the 0 dB crossing at {start:g} Hz"
+             f" between {frequency[0]:g} and {frequency[-1]:g} Hz ({path})")
+    gain_margin, gain_frequency = min(margins)
+    return margin, xover, 20 * np.log10(abs(gain[0])), gain_margin, gain_frequency
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop gain and phase margin from Tian probe files.")
+    parser = argparse.ArgumentParser(description="Loop gain, phase and gain margins from Tian probe files.")
     parser.add_argument("loops", nargs="+", metavar="LABEL=FILE",
                         help="loop file of one operating point; a relative FILE is taken in $SIGNOFF_DIR")
     parser.add_argument("--gain", default="", metavar="LABELS",
@@ -121,13 +150,18 @@ def main(argv=None):
 
     # FIGURES
     results = {label: measure(label, path) for label, path in loops.items()}
-    for label, (margin, xover, gain_db) in results.items():
+    for label, (margin, xover, gain_db, gain_margin, gain_frequency) in results.items():
         print(f"pm_{label}_deg = {margin:.6g}")
         print(f"xover_{label}_mhz = {xover / 1e6:.6g}")
         print(f"gain_{label}_db = {gain_db:.6g}")
-    margin, xover, _ = min(results.values())
+        print(f"gm_{label}_db = {gain_margin:.6g}")
+        print(f"gm_{label}_mhz = {gain_frequency / 1e6:.6g}")
+    margin, xover = min(result[:2] for result in results.values())
     print(f"pm_deg = {margin:.6g}")
     print(f"xover_mhz = {xover / 1e6:.6g}")
+    gain_margin, gain_frequency = min(result[3:] for result in results.values())
+    print(f"gm_db = {gain_margin:.6g}")
+    print(f"gm_mhz = {gain_frequency / 1e6:.6g}")
     if gain_labels:
         print(f"gain_db = {min(results[label][2] for label in gain_labels):.6g}")
 

@@ -1,9 +1,9 @@
 fully differential loop with two breaks and a closed common-mode loop
 * The differential half circuit sees rl || rd/2 || cl, so
-* T(s) = a0 / (1 + s r1 c1) * Zl / (rs + Zl). The common-mode loop (gain acm) stays closed
-* and is not excited by the antiphase injection.
+* T(s) = a0 / (1 + s r1 c1) / (1 + s r2 c2) * Zl / (rs + Zl). The common-mode loop
+* (gain acm) stays closed and is not excited by the antiphase injection.
 .include ../../benches/lib/tian_probe.sp
-.param a0=1000 acm=100 r1=1k c1=159.155n rs=1k rl=2k rd=2k cl=318.31p
+.param a0=1000 acm=100 r1=1k c1=159.155n r2=1k c2=7.95775p rs=1k rl=2k rd=2k cl=318.31p
 
 * common mode of the loads
 ecma cma 0 yp 0 0.5
@@ -15,7 +15,10 @@ ecp mp 0 cm 0 {-acm}
 r1p n1p n2p {r1}
 c1p n2p 0 {c1}
 e2p n3p 0 n2p 0 1
-rsp n3p xp {rs}
+r2p n3p n4p {r2}
+c2p n4p 0 {c2}
+e3p n5p 0 n4p 0 1
+rsp n5p xp {rs}
 xtianp xp yp tian_probe
 rlp yp 0 {rl}
 clp yp 0 {cl}
@@ -26,7 +29,10 @@ ecn mn 0 cm 0 {-acm}
 r1n n1n n2n {r1}
 c1n n2n 0 {c1}
 e2n n3n 0 n2n 0 1
-rsn n3n xn {rs}
+r2n n3n n4n {r2}
+c2n n4n 0 {c2}
+e3n n5n 0 n4n 0 1
+rsn n5n xn {rs}
 xtiann xn yn tian_probe
 rln yn 0 {rl}
 cln yn 0 {cl}
