@@ -13,7 +13,7 @@ vsig    sig    0      0
 xdrive  outp   outn   inp    inn    sig    target source_drive
 
 * THE IP, WITH THE COMMON-MODE LOOP BROKEN
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmg    bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmg    vbp vbpc vbnc vbn vmc ota_core
 xrc     inp    inn    vip    vin    outp   outn   0      rcnet
 xtian   cmb    cmg    tian_probe

@@ -21,7 +21,7 @@ esign   sign   0      sig    0      -0.5
 cinp    sigp   vip    1
 cinn    sign   vin    1
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 clp     outp   0      2p
 cln     outn   0      2p

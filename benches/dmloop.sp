@@ -13,7 +13,7 @@ vsig    sig    0      0
 xdrive  outp   outn   inp    inn    sig    target source_drive
 
 * THE IP, WITH THE DIFFERENTIAL LOOP BROKEN AT THE OTA GATES
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
 xcore   vdd    0      vipg   ving   outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 xrc     inp    inn    vip    vin    outp   outn   0      rcnet
 xtianp  vip    vipg   tian_probe

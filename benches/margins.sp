@@ -19,12 +19,14 @@ xload   outp   outn   vrs    0      next_stage
 set num_threads=1
 
 * SATURATED DEVICES
-* Every MOSFET of bias, ota and cmfb but Mc (xmc), which is meant to sit in
-* triode as the compensation resistor.
+* Every MOSFET of bias, ota and cmfb but Mc (xmc) and the top device of its
+* gate replica (xmcr), which are meant to sit in triode.
 set devices = ( xbias.xmnb.msky130_fd_pr__nfet_01v8 xbias.xmnx.msky130_fd_pr__nfet_01v8 xbias.xmny.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xbias.xmpc1.msky130_fd_pr__pfet_01v8_lvt xbias.xmnc0.msky130_fd_pr__nfet_01v8 xbias.xmn0.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xbias.xmpr2.msky130_fd_pr__pfet_01v8_lvt xbias.xmprc.msky130_fd_pr__pfet_01v8_lvt xbias.xmnv.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmcf.msky130_fd_pr__nfet_01v8_lvt xbias.xmcd.msky130_fd_pr__nfet_01v8_lvt xbias.xmcs.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmcm.msky130_fd_pr__pfet_01v8_lvt xbias.xmcp.msky130_fd_pr__pfet_01v8_lvt xbias.xmck.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbias.xmcq.msky130_fd_pr__pfet_01v8_lvt xbias.xmcv.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xminn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8 xcore.xota.xmsinkn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcasnp.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xota.xmcasnn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcaspp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmcaspn.msky130_fd_pr__pfet_01v8_lvt )

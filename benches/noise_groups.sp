@@ -32,7 +32,7 @@ vgate   gate   0      dc 0 ac 1
 egatep  vip    gp     gate   0      0.5
 egaten  vin    gn     gate   0      -0.5
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
 xcore   vdd    0      gp     gn     outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 clp     outp   0      2p
 cln     outn   0      2p

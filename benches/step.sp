@@ -14,7 +14,7 @@ xdrive  outp   outn   inp    inn    sig    target source_drive
 * THE IP, WITH SERIES STEPS AT THE LOOP BREAKS
 * 2 mV between cmb and cmg, and 1 mV in antiphase between Rin and the OTA
 * gates, both small enough to keep every device in its operating region.
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmg    bias
 xcore   vdd    0      vipg   ving   outp   outn   vcmref cmb    cmg    vbp vbpc vbnc vbn vmc ota_core
 xrc     inp    inn    vip    vin    outp   outn   0      rcnet
 vstepcm cmg    cmb    dc 0 pulse(0 2m 100n 0.2n 0.2n 1)

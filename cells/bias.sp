@@ -1,5 +1,5 @@
 * Cascode current-mirror bias generator
-.subckt bias vdd vss iref vbp vbpc vbnc vbn vmc
+.subckt bias vdd vss iref vbp vbpc vbnc vbn vmc cmg
 
 * INPUT LEG
 * iref enters a single NMOS diode stacked on a resistor, so the pin sits at
@@ -35,13 +35,22 @@ xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as
 xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filter, no DC current
 
-* MC GATE REPLICA
-* A stage-2 replica at a quarter of its current and the same density gives the
-* level of cmg, and a diode below it at 1.8 times Mc's W/L sets vmc. The
-* replica is a diode at about 0.7 V of Vsd where stage 2 runs at 1.2 to 1.8 V,
-* so at L = 0.5 cmg sits up to 90 mV away from it and Mc's Vsg, and with it
-* Rc, moves over corners by that much. Rc stays within 13 to 19 kOhm.
-xmpr2   h     h     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xmprc   vmc   vmc   h     h    sky130_fd_pr__pfet_01v8_lvt l=0.5 w=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xmnv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
+* MC GATE
+* Mc's gate sits below a copy of cmg by the Vsg of a self-cascode (xmcr over
+* a long xmcq) at a fixed current. xmcr works in triode at 10 to 15 mV of Vsd,
+* as Mc does at none, so the two share the short-channel effects that made a
+* diode replica at full Vsd put Rc highest where stage 2 is strongest. Rc
+* stays within about 20 percent over corners and skews. The copy of cmg comes
+* from a unity-gain follower, so no DC current is drawn from cmg, and the
+* sink on the mirror's diode side matches the replica's, so both halves of
+* the follower carry the same current.
+xmcf    fd    cmg   fs    vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcd    cx    cx    fs    vss  sky130_fd_pr__nfet_01v8_lvt l=2 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcs    fs    vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74           ; 20 uA
+xmcm    fd    fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xmcp    cx    fd    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=4 w=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9    ; 0.35 V of Vsd at fs_hot
+xmck    fd    vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr    rd    vmc   cx    cx   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=80 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61   ; Mc's L
+xmcq    vmc   vmc   rd    cx   sky130_fd_pr__pfet_01v8_lvt l=2 w=160 nf=16 ad=23.2 as=24.65 pd=164.64 ps=175.23
+xmcv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 1.5 uA
 .ends bias

@@ -11,6 +11,14 @@ xmshn   outns   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 
 xrshr   vcmref  refs    vss  sky130_fd_pr__res_high_po_1p41 l=128.79
 xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 
+* SHIFTER BYPASS
+* The 30 kOhm shifters and the DDA gates make a pole near 20 MHz, where the
+* common-mode loop's phase reaches -180 deg. A MIM across each output shifter
+* moves that crossing up and adds 3 to 4 dB of gain margin. The top plate is
+* on the shifted side, so the bottom plate's parasitic loads the output.
+xcbp    outps   outp    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
+xcbn    outns   outn    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
 * DC current through its source impedance. These devices move 3 to 5 percent
@@ -69,9 +77,13 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
 * cmb: the top joins the two, and a loop-gain break between them then cuts the
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
+* Above the crossover the loop sits on a shelf near -10 dB whose height
+* follows stage 2's gm times Rc, and its gain margin is set there. Mc's gate
+* replica in bias holds Rc within about 20 percent over corners, and Mc is
+* wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 13 to 21 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 8 to 13 kOhm
 
 * STAGE 2
 * Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a

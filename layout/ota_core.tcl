@@ -36,7 +36,7 @@ array set size {
   xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
   xmmirb  {pfet_01v8_lvt 8 2 1}
-  xmc     {pfet_01v8_lvt 5.4 0.5 1}
+  xmc     {pfet_01v8_lvt 44 0.5 4}
   xm2p    {pfet_01v8_lvt 18 0.5 2}
   xm2n    {pfet_01v8_lvt 18 0.5 2}
 
@@ -52,6 +52,8 @@ array set size {
 
   xccp    {cap_mim_m3_1 22.2 22.2}
   xccn    {cap_mim_m3_1 22.2 22.2}
+  xcbp    {cap_mim_m3_1 12.2 12.2}
+  xcbn    {cap_mim_m3_1 12.2 12.2}
 }
 
 # SETUP
@@ -581,6 +583,27 @@ foreach {name end net i} {
   set y [expr {$end eq "a" ? $ya : $yb}]
   trunk $net $x [expr {[level $i] - 0.3}] [expr {$y + 0.5}]
 }
+# SHIFTER BYPASS
+# One MIM a side above the resistor bank, the n side's above the p side's.
+# The output's trunk climbs from the shifter's top pad into the bottom plate,
+# and the top plate comes down in metal4 to a via onto the trunk from the
+# shifter's bottom pad, the shifted node.
+proc bypass {name shifter xc yb} {
+  lassign $::size($name) model w l
+  lassign $::pads($shifter) xa ya xb yb0
+  set half [expr {$w / 2.0}]
+  place $model $name $xc [expr {$yb + $half}] w $w l $l
+  rect m4 [expr {$xa - 2}] [expr {$yb - 3.3}] [expr {$xa + 2}] [expr {$yb + 1.6}]
+  via via3 $xa [expr {$yb - 2.9}]
+  trunk [lindex [dict get {xcbp {outps outp} xcbn {outns outn}} $name] 0] $xa $ya [expr {$yb - 2.7}]
+  trunk [lindex [dict get {xcbp {outps outp} xcbn {outns outn}} $name] 1] $xb $yb0 [expr {$yb + 1}]
+  return [expr {$yb + $w}]
+}
+lassign $pads(xrshp) xbyp
+set ybyp [expr {[lindex $resring 3] + 4.5}]
+set ybyp [bypass xcbp xrshp [expr {$xbyp - 2.0}] $ybyp]
+bypass xcbn xrshn [expr {$xbyp + 7.5}] [expr {$ybyp + 5}]
+
 set xvss [expr {[lindex $resbox 2] - 0.945}]
 trunk vss $xvss 29.5 $r2
 trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 $r2

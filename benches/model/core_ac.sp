@@ -15,7 +15,7 @@ vgp     vip    vrs    dc 0 ac 0.5
 vgn     vin    vrs    dc 0 ac 0.5 180
 vout    outp   outn   dc 0 ac 0
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 
 .control

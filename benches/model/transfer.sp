@@ -20,7 +20,7 @@ egaten  vin    vrs    gate   0      -0.5
 * Differential only, so the common-mode loop sees no load current at DC.
 rload   outp   outn   40k
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 
 .control
