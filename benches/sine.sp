@@ -15,12 +15,18 @@ vtarget target 0      0
 
 * INPUT
 * The cosine is zero at the operating point and switched on at t = 0 with a
-* 1 ns edge. Its amplitude and phase are set from an AC run at 1 MHz.
+* 1 ns edge. Its amplitude is set from an AC run at 1 MHz and its phase from
+* the slow pole. The 50 ns pulse at 2.5 us takes the amplitude that the run
+* sets when it stops there. The servo takes out the offset at the operating
+* point and is held from 1 ns on.
 vamp    amp    0      0.25
 vphase  phase  0      0
 vsigac  sigac  0      dc 0 ac 1
-bsig    sig    sigac  v = v(amp)*cos(2*pi*1e6*time + v(phase))*min(time/1n, 1)
-xdrive  outp   outn   inp    inn    sig    target source_drive
+vstep   step   0      0
+vgate   gate   0      pwl(0 0 2.5u 0 2.501u 1 2.55u 1 2.551u 0)
+bsig    sig    sigac  v = v(amp)*cos(2*pi*1e6*time + v(phase))*min(time/1n, 1) + v(step)*v(gate)
+vhold   hold   0      pwl(0 1 1n 0)
+xdrive  outp   outn   inp    inn    sig    target hold   source_drive_held
 
 xdut    vdd    0      inp    inn    outp   outn   vcmref iref integrator
 xload   outp   outn   vrs    0      next_stage
@@ -38,22 +44,67 @@ let iref_headroom_v = v(vdd) - v(iref)
 let vcmref_na = abs(i(vcmr))*1e9
 print servo_t0_mv iref_headroom_v vcmref_na
 
-* AMPLITUDE AND PHASE
-* The output must start at its zero crossing, so the source phase is 90
-* degrees less the integrator's phase. vpp is the differential output.
+* AMPLITUDE
+* vpp is the differential output.
 ac lin 1 1meg 1meg
 let gain = (v(outp) - v(outn))/v(sigac)
 let amp_in_v = vpp/2/mag(gain)
-let phase_in = pi/2 - ph(gain)
 print amp_in_v
 alter vamp dc = $&amp_in_v
+
+* SLOW POLE
+* Below 100 kHz, 1/gain is -(1 + j w tau)/A plus the servo's j 8/w. The
+* servo is held in the transient, so the points at 10 and 20 kHz are combined
+* to cancel its term. ngspice gives one point for ac lin 2, hence three.
+ac lin 3 10k 20k
+let inverse = 1/((v(outp) - v(outn))/v(sigac))
+let w = 2*pi*real(frequency)
+let inverse_dc = real(inverse[0])
+let slope = (imag(inverse[0])*w[0] - imag(inverse[2])*w[2])/(w[2]^2 - w[0]^2)
+let slow_tau_us = -slope/inverse_dc*1e6
+print slow_tau_us
+if slow_tau_us le 0
+  echo "sine: the slow pole is not in the left half-plane"
+  quit 1
+end
+set tau_us = $&slow_tau_us
+set inverse_dc = $&inverse_dc
+
+* PHASE
+* The switched cosine leaves the slow pole (tau 4 to 11 us over the corners)
+* at rest only when its Laplace transform is zero at the pole, that is when
+* tan(phase) = -1/(w tau) - w edge/2, with the 1 ns edge counted. A start on
+* the output's zero crossing would leave about 10 mV on the slow pole at tt.
+let phase_in = atan(-1/(2*pi*1e6*slow_tau_us*1e-6) - 2*pi*1e6*1e-9/2)
 alter vphase dc = $&phase_in
 
 * TRANSIENT
-* The signal shifts the differential DC level a little, and the lossy
-* integrator (DC gain about 55 into the next stage) settles to it with about
-* 5 us, so the last two of thirty periods are measured.
-tran 1n 30u 0 1n
+* The signal still shifts the differential level by a fraction of a
+* millivolt, which the slow pole would take tens of microseconds to reach.
+* The run stops at 0.5, 1.5 and 2.5 us. The mean differential outputs of the
+* two periods between (m1, m2) give the distance left at 2.5 us,
+* D = (m2 - m1) r^2 (T/tau)/(1 - r)^2 with r = exp(-T/tau), and the pulse
+* moves the output by D, as its area times A/tau. The last two periods
+* (2.7 to 4.7 us) are measured.
+stop when time = 0.5u
+stop when time = 1.5u
+stop when time = 2.5u
+tran 1n 4.7u 0 1n
+let area = integ(v(outp) - v(outn))
+let area_first = area[length(area) - 1]
+resume
+let area = integ(v(outp) - v(outn))
+let area_middle = area[length(area) - 1]
+resume
+let area = integ(v(outp) - v(outn))
+let area_last = area[length(area) - 1]
+let ratio = exp(-1/$tau_us)
+let slow_step_mv = (area_last - 2*area_middle + area_first)/1u*ratio^2/($tau_us*(1 - ratio)^2)*1e3
+print slow_step_mv
+let step_v = slow_step_mv*1e-3*$tau_us*1e-6*($inverse_dc)/50n
+alter vstep dc = $&step_v
+resume
+
 linearize v(outp) v(outn) v(vrs) v(xdrive.inps) v(xdrive.inns)
 let outp = v(outp)
 let outn = v(outn)

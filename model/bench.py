@@ -30,6 +30,7 @@ TRANSFER_LOADS = {"transfer_40k.dat": 40e3, "transfer_160k.dat": 160e3}  # diffe
 SWING = 0.8              # V differential, the most of the transfer that is fitted
 LEAST_SWING = 0.6        # V differential, the least: the sine's peak and its harmonics
 FREQUENCY = 1e6          # Hz, the sine bench's
+SINE_START = 2.6e-6      # s, the sine bench's start and pulse, which the window must follow
 TARGET = 0.5             # V peak differential, 1.0 Vpp
 BAND = (1e3, 2e6)        # Hz, the dynamic range's band
 FIT_TOLERANCE = 0.001    # largest misfit of the Norton current, share of its range
@@ -181,7 +182,7 @@ def main(argv=None):
 
     # TRANSISTORS
     record = sine.read_record(str(Path(folder) / "sine.dat"))
-    transistors = sine.sine_figures(record, FREQUENCY, 2, 2 * TARGET)
+    transistors = sine.sine_figures(record, FREQUENCY, 2, 2 * TARGET, start_after=SINE_START)
 
     figures = {
         "thd_error_db": model_thd - transistors["thd_dbc"],

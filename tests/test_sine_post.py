@@ -148,6 +148,14 @@ def test_ngspice_wrdata_file(tmp_path, capsys):
     assert result["cm_error_mv"] < 0.1
 
 
+def test_window_after_the_bench_start(tmp_path, capsys):
+    # Four periods end at 4 us, so the last two start at 2 us and the last three at 1 us
+    path = write_record(tmp_path / "sine.dat")
+    assert figures(capsys, path, "--start-after", "1.99e-6")["out_vpp"] == pytest.approx(1.0, abs=1e-6)
+    assert "before 2.010 us" in refused(path, "--start-after", "2.01e-6")
+    assert "window starts at 1.000 us" in refused(path, "--periods", "3", "--start-after", "1.5e-6")
+
+
 # REFUSED INPUT
 def test_missing_file(tmp_path):
     assert "cannot read" in refused(tmp_path / "absent.dat")
@@ -177,6 +185,11 @@ def test_garbled_value(tmp_path, bad):
     lines[300] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     refused(path)
+
+
+@pytest.mark.parametrize("bad", ["-1e-6", "nan", "abc"])
+def test_garbled_start_after(tmp_path, bad):
+    refused(write_record(tmp_path / "sine.dat"), "--start-after", bad)
 
 
 def test_non_uniform_step(tmp_path):

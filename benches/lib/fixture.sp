@@ -38,3 +38,18 @@ bsn     inns  0      v = 0.6 - 0.5*(v(sig) + v(servo))
 rsp     inps  inp    500
 rsn     inns  inn    500
 .ends source_drive
+
+* SOURCE AND SERVO, HELD IN A TRANSIENT
+* source_drive with the servo's input scaled by hold. The servo takes out the
+* offset at the operating point with hold at 1 and keeps that value once hold
+* falls to 0. A servo that still runs is moved by the integral of the output,
+* which shifts the mean output of a short sine run by about 0.06 mV.
+.subckt source_drive_held outp outn inp inn sig target hold
+bservo  0     servo  i = 8*v(hold)*(v(outp) - v(outn) - v(target))
+cservo  servo 0      1
+rservo  servo 0      125
+bsp     inps  0      v = 0.6 + 0.5*(v(sig) + v(servo))
+bsn     inns  0      v = 0.6 - 0.5*(v(sig) + v(servo))
+rsp     inps  inp    500
+rsn     inns  inn    500
+.ends source_drive_held

@@ -34,7 +34,7 @@ def read_record(path):
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
-def window(record, frequency, periods):
+def window(record, frequency, periods, start_after=None):
     time = record["time"]
     step = wrdata.uniform_step(time, "record", "sine")
     points = 1 / (frequency * step)
@@ -43,6 +43,9 @@ def window(record, frequency, periods):
     start = time[-1] - periods / frequency
     if start < time[0] - 0.01 * step:
         fail(f"record holds {(time[-1] - time[0]) * frequency:.2f} periods, {periods} needed")
+    if start_after is not None and start < start_after:
+        fail(f"the window starts at {start * 1e6:.3f} us, before {start_after * 1e6:.3f} us, "
+             f"where the bench's own start ends")
 
     # The window starts exactly N periods before the end, on an interpolated sample when
     # the step does not divide the period.
@@ -74,8 +77,8 @@ def wrap(degrees):
     return -((180 - degrees) % 360 - 180)
 
 
-def sine_figures(record, frequency, periods, target_vpp, harmonics=9):
-    part, points = window(record, frequency, periods)
+def sine_figures(record, frequency, periods, target_vpp, harmonics=9, start_after=None):
+    part, points = window(record, frequency, periods, start_after)
     if 2 * harmonics >= points:
         fail(f"harmonic {harmonics} is not below half the sample rate")
     time = part["time"]
@@ -121,12 +124,15 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2, help="whole periods at the end of the record to judge")
     parser.add_argument("--target-vpp", type=float, default=1.0, help="intended differential output in Vpp")
     parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted in the THD")
+    parser.add_argument("--start-after", type=float, help="earliest time in s at which the window may start")
     args = parser.parse_args(argv)
     if args.freq <= 0 or args.periods < 2 or args.target_vpp <= 0 or args.harmonics < 2:
         fail("--freq and --target-vpp must be positive, --periods at least 2, --harmonics at least 2")
+    if args.start_after is not None and not (np.isfinite(args.start_after) and args.start_after >= 0):
+        fail("--start-after must be a time of 0 s or more")
 
     record = read_record(args.file)
-    figures = sine_figures(record, args.freq, args.periods, args.target_vpp, args.harmonics)
+    figures = sine_figures(record, args.freq, args.periods, args.target_vpp, args.harmonics, args.start_after)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
