@@ -20,8 +20,8 @@ Faults in the plan
    * - R1
      - ngspice solves the transient operating point with every source at its t = 0 value. A cosine that starts at its peak is 0.25 V differential at DC, which the servo cancels, so the integrator sees a 0.25 V step at t = 0. It ramps at 3.1 V/us, clips within 0.3 us and needs tens of microseconds to recover.
      - Blocks every sine row and model_thd.
-     - The input is zero at the operating point and the cosine is switched on at t = 0 with a 1 ns edge. The servo time constant is at least 100 times the run.
-     - sine servo_t0_mv and dm_mean_mv, each below 5 mV (rows servo_start and dm_mean). Met: 0.0 mV and 1.08 mV at ss_cold.
+     - The input is zero at the operating point and the cosine is switched on at t = 0 with a 1 ns edge. The servo time constant is at least 100 times the run, and the sine bench holds its servo after the operating point.
+     - sine servo_t0_mv and dm_mean_mv, each below 5 mV (rows servo_start and dm_mean). Met: 0.0 mV and 0.51 mV at ss_cold (`signoff sim` of the sine bench at this revision).
    * - R2
      - A 40 kOhm load from each output to a fixed 0.6 V is a 40 kOhm common-mode load in place of about 5 MOhm. Stage 2 loses 42 dB and the loop gain at peak swing falls to about 18 dB. The load also holds the common mode, so the error reads low.
      - Blocks cm_loop_gain and gives a wrong cm_error.
@@ -137,8 +137,8 @@ The first cut was read at a review of its cells, benches, operating points and l
    * - R15
      - The sine window held a slow mode still decaying, which read as a second harmonic and a drifting mean.
      - Wrong figure.
-     - The bench runs thirty periods and prints the drift of the mean differential output across the window.
-     - sine dm_drift_mv, at most 0.1 mV (row dm_drift). Met: -0.058 mV at ss_cold. The model bench compares the model with the same settled window, and halving the time step and tightening reltol to 1e-4 move that THD by 0.02 dB at most (design notes, model).
+     - The bench starts the slow pole at rest (start phase from the slow pole, a pulse at 2.5 us for the signal's own shift of the level), measures the last two of five periods and prints the drift of the mean differential output across the window.
+     - sine dm_drift_mv, at most 0.1 mV (row dm_drift). Met: -0.0010 mV at ss_cold, the largest of the three corners (`signoff sim` of the sine bench at this revision). The model bench compares the model with the same settled window, and halving the time step and tightening reltol to 1e-4 move that THD by 0.02 dB at most (design notes, model).
    * - R16
      - vcmref drew 0.26 to 0.34 uA of DC current, 2.6 to 3.4 mV of common mode through a 10 kOhm reference.
      - Risk to cm_error in the modulator.

@@ -104,7 +104,28 @@ Attempts 1 to 3 were run on the first cut's bias and cmfb. The split feed cascod
 
 ## Sine window
 
-The signal shifts the differential DC level a little, and the lossy integrator (DC gain about 55 into the next stage) settles to it with about 5 us. The sine bench runs thirty periods and measures the last two, and prints dm_drift_mv, the mean differential output of the last period less that of the one before (R15). The own row dm_drift asks for 0.1 mV or less, and the worst figure is -0.058 mV at ss_cold. With twelve periods it read -0.35 mV at ss_cold. The longer run costs about 170 s of CPU a sine run on the extracted core.
+The lossy integrator has a slow pole, set by the OTA's loaded gain at balance (39 dB) times (Rin + Rs) Cf: 7.1 us at tt, 10.8 us at ss_cold and 4.4 us at ff_hot (sine bench, slow_tau_us). The sine bench starts that pole at rest, so the window can follow the start within a few periods.
+
+- The cosine is switched on at the phase where its Laplace transform is zero at the slow pole, tan(phase) = -1/(w tau) - w t_edge/2, with tau from 1/gain at 10 and 20 kHz. A start on the output's zero crossing, the bench's first rule, left about 10 mV on the slow pole at tt.
+- The signal shifts the differential level by a few tenths of a millivolt. The run stops at 0.5, 1.5 and 2.5 us, takes the distance still to go from the mean outputs of the two periods between, and closes it with a 50 ns pulse on the source (slow_step_mv, 0.14 mV at tt).
+- The servo takes out the offset at the operating point and is held from 1 ns on (source_drive_held in the fixture). Left running, it is moved by the integral of the output and shifted dm_mean_mv by 0.06 mV at tt.
+
+The last two periods (2.7 to 4.7 us) are measured, and the post script fails if its window starts before 2.6 us. dm_drift_mv is still the mean differential output of the last period less that of the one before (R15), and the own row dm_drift asks for 0.1 mV or less. The bench's method is tested on a behavioural lossy integrator with a known settled level (tests/test_sine_bench.py).
+
+The thirty-period bench of the previous revision against this one, each from `signoff sim signoff/integrator.toml sine --corner C --samples 0` with one core:
+
+| corner | bench | thd_dbc | dm_mean_mv | dm_drift_mv | cm_error_mv | CPU |
+|---|---|---|---|---|---|---|
+| tt | thirty periods | -80.35 | 0.491 | -0.0238 | 0.950 | 193 s |
+| tt | five periods | -80.05 | 0.334 | -0.0006 | 0.950 | 38 s |
+| ss_cold | thirty periods | -83.47 | 1.081 | -0.0583 | 0.924 | 143 s |
+| ss_cold | five periods | -83.16 | 0.506 | -0.0010 | 0.918 | 41 s |
+| ff_hot | thirty periods | -76.48 | 0.245 | -0.0034 | 1.441 | 141 s |
+| ff_hot | five periods | -76.44 | 0.219 | 0.0003 | 1.441 | 40 s |
+
+phase_error_deg, out_vpp, cm_2f_mv, iref_headroom_v and vcmref_na moved by less than 0.1 percent, servo_t0_mv stayed below 1e-9 mV, and amp_error_pct moved by 0.004 at most (-0.0294 to -0.0257 at ss_cold). The thirty-period window had not settled. At tt its period means still fell by a factor of 0.865 a period and extrapolate to 0.33 mV, the new dm_mean_mv. Its drift also leaked into the harmonics. A straight line fitted together with harmonics 1 to 9 gives -80.05 dBc for the thirty-period window and -80.04 dBc for the new one at tt, and -83.14 and -83.13 dBc at ss_cold. Under mismatch (seeds 1 and 2 at tt, `--samples 2`) dm_drift_mv went from -0.025 and -0.027 mV to 0.0009 and -0.0044 mV, cm_error_mv stayed at 4.518 and 1.56 mV, and thd_dbc moved by 0.24 and 0.30 dB.
+
+`make sim` on a fresh clone takes 50 s of wall time, the layout and its extraction included, against 176 s with the thirty-period bench.
 
 ## Model
 
@@ -121,17 +142,17 @@ The integrator is solved in differential variables with the elements of one side
 
 where vg' is vg through the transconductance pole. The periodic steady state at 1 MHz comes from harmonic balance on 64 samples a period (Newton's method on the output samples), with the source amplitude set for 1.0 Vpp differential out, and the THD counts harmonics 2 to 9 as the sine bench does. The dynamic range is the input sine that gives 1.0 Vpp out at 2 MHz over the input-referred noise from 1 kHz to 2 MHz. The two Rin are counted once, as 2 x 4kTR in series with the source, and the OTA's noise over the signal gain, |1 + s (Rs + Rin) Cf| in the ideal case. The output common-mode error is the static one against swing, from the same transfer, and its 2 MHz line is the static curve's line carried to the output by the closed common-mode loop, T/(1 + T) at 2 MHz from the cmloop bench, as a sensing error would be.
 
-The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes about 350 s of CPU a corner in CI, of which the transistor sine is 250 s and the transfer 60 s.
+The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes 102, 103 and 85 s of CPU at tt, ss_cold and ff_hot (`signoff sim signoff/integrator.toml model --corner C` with one core).
 
-The model against the transistors, from `signoff run signoff/integrator.toml` (bench model, extracted core):
+The model against the transistors, from `signoff sim signoff/integrator.toml model --corner C` on this revision (extracted core):
 
 | corner | THD, model | THD, transistors | thd_error_db | phase error, model and transistors | ugf, model | 2 MHz CM line, model and transistors | dr_db |
 |---|---|---|---|---|---|---|---|
-| tt | -79.39 dBc | -80.35 dBc | 0.96 | 0.215 and 0.208 deg | 1.995 MHz | 0.12 and 0.35 mV | 76.2 dB |
-| ss_cold | -82.02 dBc | -83.46 dBc | 1.45 | -0.096 and -0.103 deg | 1.634 MHz | 0.56 and 0.49 mV | 78.7 dB |
-| ff_hot | -75.71 dBc | -76.48 dBc | 0.77 | 0.856 and 0.848 deg | 2.505 MHz | 0.22 and 0.76 mV | 73.9 dB |
+| tt | -79.39 dBc | -80.05 dBc | 0.67 | 0.215 and 0.208 deg | 1.995 MHz | 0.12 and 0.35 mV | 76.2 dB |
+| ss_cold | -82.02 dBc | -83.16 dBc | 1.14 | -0.096 and -0.103 deg | 1.634 MHz | 0.56 and 0.49 mV | 78.7 dB |
+| ff_hot | -75.71 dBc | -76.44 dBc | 0.73 | 0.856 and 0.848 deg | 2.505 MHz | 0.22 and 0.76 mV | 73.9 dB |
 
-Its parameters in the same run:
+Its parameters in the same runs:
 
 | corner | gm a side | loaded gain at balance | gain at the lower peak | Cin | Co | pole | white noise, flicker corner, exponent | Rin | Cf |
 |---|---|---|---|---|---|---|---|---|---|
@@ -139,22 +160,22 @@ Its parameters in the same run:
 | ss_cold | 1.41 mS | 40.9 dB | -0.79 dB | 0.72 pF | 1.46 pF | 180 MHz | 8.0 nV/rtHz at 1 MHz, 387 kHz, 0.84 | 43.9 kOhm | 2.122 pF |
 | ff_hot | 1.08 mS | 36.9 dB | -0.76 dB | 0.90 pF | 1.22 pF | 109 MHz | 11.6 nV/rtHz at 1 MHz, 205 kHz, 0.82 | 35.5 kOhm | 1.665 pF |
 
-The Norton current is a Chebyshev series of degree 24, which fits the transfer into 40 kOhm within 0.031 percent of its range at every corner, and the noise law fits the spectrum within 2.6 percent of its power. The third harmonic dominates in both model and transistors, and it follows the gain's fall of about 0.8 dB at the peaks into the next stage's load, which the loop divides down. The model reads about 1 dB more distortion than the transistors at every corner. A series of degree 10 first gave -0.23, -0.43 and 0.50 dB, closer, but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, so the closer figure was an accident of the fit. The degree stays where the fit has converged (degrees 20 and 24 agree within 0.1 dB).
+The Norton current is a Chebyshev series of degree 24, which fits the transfer into 40 kOhm within 0.031 percent of its range at every corner, and the noise law fits the spectrum within 2.6 percent of its power. The third harmonic dominates in both model and transistors, and it follows the gain's fall of about 0.8 dB at the peaks into the next stage's load, which the loop divides down. The model reads 0.7 to 1.1 dB more distortion than the transistors. A series of degree 10 first gave -0.23, -0.43 and 0.50 dB against the thirty-period sine, closer, but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, so the closer figure was an accident of the fit. The degree stays where the fit has converged (degrees 20 and 24 agree within 0.1 dB).
 
-The transistor THD that the model is held to comes from the settled window of the thirty-period sine (R15), and is converged. On the extracted core at tt, from copies of the sine bench's deck:
+The transistor THD that the model is held to comes from the sine bench's settled window (see Sine window), and is converged. Copies of the bench's deck at tt, as signoff wrote it with the extracted core, were run by plain ngspice one at a time, each beside one other simulation:
 
 | run | thd_dbc | CPU |
 |---|---|---|
-| as in the bench: step 1 ns, reltol 1e-3 | -80.345 | 266 s |
-| step 0.5 ns | -80.355 | 483 s |
-| reltol 1e-4 | -80.362 | 305 s |
-| step 0.5 ns and reltol 1e-4 | -80.355 | 581 s |
+| as in the bench: step 1 ns, reltol 1e-3 | -80.080 | 26 s |
+| step 0.5 ns | -80.089 | 47 s |
+| reltol 1e-4 | -80.098 | 31 s |
+| step 0.5 ns and reltol 1e-4 | -80.091 | 54 s |
 
-The four ran side by side, so the CPU times are high. The THD moves by 0.02 dB at most, against the 1 dB that is allowed.
+The THD moves by 0.02 dB at most, against the 1 dB that is allowed. signoff's own run of the same deck reads -80.05 dBc.
 
-The model holds the third harmonic (-80.7 dBc at tt in both) and the phase, but not the 2 MHz common-mode line at tt and ff_hot. There the line the transistors show is mostly dynamic: the 1 MHz current through the DDA source nodes crosses the pairs' nonlinearity (failure 23), which a static transfer does not hold. The model's line is a lower bound where the static part is small.
+The model puts the third harmonic at -79.5 dBc at tt, against -80.3 dBc in the transistors' window of the model bench, and holds the phase, but not the 2 MHz common-mode line at tt and ff_hot. There the line the transistors show is mostly dynamic: the 1 MHz current through the DDA source nodes crosses the pairs' nonlinearity (failure 23), which a static transfer does not hold. The model's line is a lower bound where the static part is small.
 
-Under the planted fault (below) the model's THD reads -74.7 dBc against -83.3 dBc for the transistors at tt (the fault run of the same sign-off). The fault lowers the OTA's gm by 37 percent and triples the 2 MHz common-mode line (1.04 mV), and we expect that the common-mode line, multiplied by the differential gain's dependence on the common mode, adds a third harmonic of the opposite sign that the static transfer does not hold. This was not checked further. The model's agreement stands at the design's corners, not for a circuit far from them.
+Under the planted fault (below) the model's THD reads -74.7 dBc against -83.3 dBc for the transistors at tt (the fault run of the last whole `signoff run`, made with the thirty-period sine). The fault lowers the OTA's gm by 37 percent and triples the 2 MHz common-mode line (1.04 mV), and we expect that the common-mode line, multiplied by the differential gain's dependence on the common mode, adds a third harmonic of the opposite sign that the static transfer does not hold. This was not checked further. The model's agreement stands at the design's corners, not for a circuit far from them.
 
 ### Planted fault
 
@@ -162,7 +183,7 @@ tests/faults/copy_resistor_width.patch draws the degenerated copy's resistor tha
 
 ### Records
 
-`make model-sweeps` runs the model bench and the transistor sine at four amplitudes at tt, and writes from the model the THD against amplitude and frequency and the dynamic range against band into doc/records (generated by model/sweeps.py). The records in doc/records were written by model/sweeps.py from the model bench's folder of the sign-off run at tt and the transistor sine runs of `make model-sweeps`:
+`make model-sweeps` runs the model bench and the transistor sine at four amplitudes at tt, and writes from the model the THD against amplitude and frequency and the dynamic range against band into doc/records (generated by model/sweeps.py). The records in doc/records were written by model/sweeps.py from the model bench's folder of the sign-off run at tt and the transistor sine runs of `make model-sweeps`, both made with the thirty-period sine bench, whose THD read about 0.3 dB low at 1.0 Vpp (see Sine window):
 
 | output, Vpp differential | 0.4 | 0.7 | 1.0 | 1.3 |
 |---|---|---|---|---|
@@ -207,7 +228,7 @@ The schematic figures have no wire-load estimates, since the block that held the
 - The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
 - The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
 - The core is 0.061 mm2, not 0.05 mm2.
-- The sine bench runs thirty periods and measures the last two.
+- The sine bench starts its slow pole at rest and measures the last two of five periods.
 
 ## Design failures
 
