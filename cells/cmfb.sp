@@ -62,15 +62,16 @@ xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 * error at Gm1 = 50 uS. Each carries two tail currents and the mirror's 2 uA.
 xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
 xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
-xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * STAGE-1 MIRROR
-* Small and degenerated, so its pole stays well above the crossover.
+* Degenerated and short, so its pole stays well above the crossover. W = 16
+* keeps its Vdsat under the 0.33 V that cmb leaves it at fs_hot.
 xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
-xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
-xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * COMPENSATION
 * Cc at the outputs and Mc at the stage-2 gate end, so Mc's channel stays at
