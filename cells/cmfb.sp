@@ -14,10 +14,11 @@ xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 
 * SHIFTER BYPASS
 * The 30 kOhm shifters and the DDA gates make a pole near 20 MHz, where the
 * common-mode loop's phase reaches -180 deg. A MIM across each output shifter
-* moves that crossing up and adds 3 to 4 dB of gain margin. The top plate is
+* moves that crossing up and adds about 3 dB of gain margin. A larger one
+* raises the 2 MHz common-mode line and gains nothing cold. The top plate is
 * on the shifted side, so the bottom plate's parasitic loads the output.
-xcbp    outps   outp    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
-xcbn    outns   outn    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcbp    outps   outp    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+xcbn    outns   outn    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
@@ -84,7 +85,7 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=2 ad=2
 * wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 8 to 13 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 9 to 14 kOhm
 
 * STAGE 2
 * Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a

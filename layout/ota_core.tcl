@@ -36,7 +36,7 @@ array set size {
   xmcsb   {nfet_01v8 10 0.5 4}
   xmmira  {pfet_01v8_lvt 16 2 2}
   xmmirb  {pfet_01v8_lvt 16 2 2}
-  xmc     {pfet_01v8_lvt 44 0.5 4}
+  xmc     {pfet_01v8_lvt 40 0.5 4}
   xm2p    {pfet_01v8_lvt 18 0.5 2}
   xm2n    {pfet_01v8_lvt 18 0.5 2}
 
@@ -52,8 +52,8 @@ array set size {
 
   xccp    {cap_mim_m3_1 22.2 22.2}
   xccn    {cap_mim_m3_1 22.2 22.2}
-  xcbp    {cap_mim_m3_1 12.2 12.2}
-  xcbn    {cap_mim_m3_1 12.2 12.2}
+  xcbp    {cap_mim_m3_1 10 10}
+  xcbn    {cap_mim_m3_1 10 10}
 }
 
 # SETUP
@@ -493,8 +493,8 @@ proc quad {xc yb first second} {
 }
 set qa [expr {$xc2 - 14}]
 set qb [expr {$xc2 + 14}]
-set quada [quad $qa [expr {[lindex $mcbox 3] + 5}] {xma1 outps sa1 fa} {xma2 refs sa2 fb}]
-set quadb [quad $qb [expr {[lindex $mcbox 3] + 5}] {xmb1 outns sb1 fa} {xmb2 refs sb2 fb}]
+set quada [quad $qa [expr {[lindex $mcbox 3] + 6}] {xma1 outps sa1 fa} {xma2 refs sa2 fb}]
+set quadb [quad $qb [expr {[lindex $mcbox 3] + 6}] {xmb1 outns sb1 fa} {xmb2 refs sb2 fb}]
 set q1 [lindex $quada 0 1]
 set q2 [lindex $quada 3 3]
 
@@ -601,7 +601,7 @@ proc bypass {name shifter xc yb} {
 }
 lassign $pads(xrshp) xbyp
 set ybyp [expr {[lindex $resring 3] + 4.5}]
-set ybyp [bypass xcbp xrshp [expr {$xbyp - 2.0}] $ybyp]
+set ybyp [bypass xcbp xrshp [expr {$xbyp - 1.4}] $ybyp]
 bypass xcbn xrshn [expr {$xbyp + 7.5}] [expr {$ybyp + 5}]
 
 set xvss [expr {[lindex $resbox 2] - 0.945}]
