@@ -22,7 +22,7 @@ SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 # The run named above the figures table. Set it when build/signoff is not from HEAD.
 DATASHEET_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: sim check signoff build layout layout-png test clean crossings datasheet model-sweeps
+.PHONY: sim check signoff build layout layout-png test clean crossings datasheet model-sweeps mc-sweep
 
 # MAIN JOB
 sim: layout
@@ -170,4 +170,29 @@ model-sweeps: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt || status=$$?
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 --at vpp=0.4,0.7,1.0,1.3 || status=$$?
 	$(PYTHON) model/sweeps.py --model-run $(MODEL_RUN) --sine-runs $(SINE_SWEEP) --out doc/records || status=$$?
+	exit $$status
+
+# MC SWEEP
+# Outside CI: the common-mode loop of the extracted core with Mc's width
+# scaled by MC_SCALES, at the corners and skews of sweeps/mc_width.toml, and
+# Rc and stage 2's gm from the margins bench on the schematic. The netlist and
+# the decks that carry the scale are written into build/sweeps.
+MC_SCALES ?= 1,1.5,2,3,4
+MC_DIR := build/sweeps
+
+mc-sweep: layout
+	@mkdir -p $(MC_DIR) $(LOG_DIR)
+	status=0
+	$(SIGNOFF) extract signoff/ota_core.toml ota_core
+	sed -E '/ (xcmfb_cc vmc cmg|cmg vmc xcmfb_cc) cmg /s/ w=([0-9.]+) / w={\1*mc_scale} /' \
+	  build/extracted/ota_core.spice > $(MC_DIR)/ota_core_mc.spice
+	if ! grep -q 'mc_scale' $(MC_DIR)/ota_core_mc.spice; then
+	  echo "make mc-sweep: Mc was not found in the extracted core" >&2
+	  exit 1
+	fi
+	for bench in cmloop margins; do
+	  sed '1a .param mc_scale_used={mc_scale}' benches/$$bench.sp > $(MC_DIR)/$${bench}_mc.sp
+	done
+	$(SIGNOFF) sim sweeps/mc_width.toml cmloop --at mc_scale=$(MC_SCALES) 2>&1 | tee $(LOG_DIR)/mc-sweep.log || status=$$?
+	$(SIGNOFF) sim sweeps/mc_width.toml margins --schematic --at mc_scale=1 --out build/signoff/mc_width.margins 2>&1 | tee -a $(LOG_DIR)/mc-sweep.log || status=$$?
 	exit $$status

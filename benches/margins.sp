@@ -51,6 +51,7 @@ let tail_all = vector(3)
 let icorrp_all = vector(3)
 let icorrn_all = vector(3)
 let rc_all = vector(3)
+let gm2_all = vector(3)
 let misses = 0
 let index = 0
 foreach target 0 0.5 -0.5
@@ -81,6 +82,7 @@ foreach target 0 0.5 -0.5
   let icorrp_all[index] = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let icorrn_all[index] = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let rc_all[index] = 1e-3/@m.xdut.xcore.xcmfb.xmc.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gm2_all[index] = @m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
   let index = index + 1
 end
 
@@ -102,7 +104,8 @@ else
     print sat_margin_mv tail_margin_v icorr_ua
     let icorr_ua = icorrn_all[index]
     let mc_kohm = rc_all[index]
-    print icorr_ua mc_kohm
+    let gm2_us = gm2_all[index]
+    print icorr_ua mc_kohm gm2_us
     let index = index + 1
   end
 end

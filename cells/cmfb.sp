@@ -67,12 +67,13 @@ xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.4
 xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * STAGE-1 MIRROR
-* Degenerated and short, so its pole stays well above the crossover. W = 16
-* keeps its Vdsat under the 0.33 V that cmb leaves it at fs_hot.
-xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
-xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po_1p41 l=172.51
-xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Small and degenerated, so its pole stays well above the crossover. The
+* 20 kOhm resistors leave it 50 mV over its Vdsat in the 0.33 V that cmb
+* leaves at fs_hot.
+xrmira  vdd     pma     vss  sky130_fd_pr__res_high_po_1p41 l=86.26
+xmmira  ma      ma      pma  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrmirb  vdd     pmb     vss  sky130_fd_pr__res_high_po_1p41 l=86.26
+xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMPENSATION
 * Cc at the outputs and Mc at the stage-2 gate end, so Mc's channel stays at

@@ -34,8 +34,8 @@ array set size {
   xmsnkb  {nfet_01v8 124 8 16}
   xmcsa   {nfet_01v8 10 0.5 4}
   xmcsb   {nfet_01v8 10 0.5 4}
-  xmmira  {pfet_01v8_lvt 16 2 2}
-  xmmirb  {pfet_01v8_lvt 16 2 2}
+  xmmira  {pfet_01v8_lvt 8 2 1}
+  xmmirb  {pfet_01v8_lvt 8 2 1}
   xmc     {pfet_01v8_lvt 40 0.5 4}
   xm2p    {pfet_01v8_lvt 18 0.5 2}
   xm2n    {pfet_01v8_lvt 18 0.5 2}
@@ -47,8 +47,8 @@ array set size {
   xrdega2 {res_high_po_1p41 1.41 128.67}
   xrdegb1 {res_high_po_1p41 1.41 128.67}
   xrdegb2 {res_high_po_1p41 1.41 128.67}
-  xrmira  {res_high_po_1p41 1.41 172.51}
-  xrmirb  {res_high_po_1p41 1.41 172.51}
+  xrmira  {res_high_po_1p41 1.41 86.26}
+  xrmirb  {res_high_po_1p41 1.41 86.26}
 
   xccp    {cap_mim_m3_1 22.2 22.2}
   xccn    {cap_mim_m3_1 22.2 22.2}
@@ -507,8 +507,8 @@ set resbox [resistors [expr {$xc2 - 14 * 1.89}] [expr {$band + 40}] {
   xrdega2 3 wa sa2
   xrdegb1 3 sb1 wb
   xrdegb2 3 wb sb2
-  xrmira 4 vdd pma
-  xrmirb 4 pmb vdd
+  xrmira 2 vdd pma
+  xrmirb 2 pmb vdd
 } vss]
 set resring [ring p vss {*}[grow $resbox 1.5]]
 
@@ -604,9 +604,11 @@ set ybyp [expr {[lindex $resring 3] + 4.5}]
 set ybyp [bypass xcbp xrshp [expr {$xbyp - 1.4}] $ybyp]
 bypass xcbn xrshn [expr {$xbyp + 7.5}] [expr {$ybyp + 5}]
 
-set xvss [expr {[lindex $resbox 2] - 0.945}]
+# The ring's vss trunk keeps clear of the quads' trunks on its way down.
+set xvss [expr {max([lindex $resbox 2] - 0.945, $qb + 9.2)}]
 trunk vss $xvss 29.5 $r2
 trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 $r2
+trunk vss [expr {[lindex $resbox 2] - 0.945}] $r1 $r2
 
 # Cc and Mc. Two trunks between the columns take the outputs down to Cc.
 lassign $cappoints xccp yccp xccn yccn
