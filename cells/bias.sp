@@ -4,16 +4,16 @@
 * INPUT LEG
 * iref enters a single NMOS diode stacked on a resistor, so the pin sits at
 * Vgs + 0.2 V (about 1.0 V at ss_cold) and a source on VDD keeps its headroom.
-xmnb    iref  iref  nb    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; the cascodes' density
+xmnb    iref  iref  nb    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb     nb    vss   vss   sky130_fd_pr__res_high_po_1p41 l=85.07    ; 0.2 V sets the folding-node level
 xrfc    iref  vbnc  vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filter, no DC current
 
 * DEGENERATED COPIES OF IREF
 * Same Vgs and resistor as the input leg, so each carries iref without a
 * feedback loop and the generator needs no start-up circuit.
-xmnx    vbp   vbnc  nx    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmnx    vbp   vbnc  nx    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrx     nx    vss   vss   sky130_fd_pr__res_high_po_1p41 l=85.07
-xmny    vbpc  vbnc  ny    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmny    vbpc  vbnc  ny    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xry     ny    vss   vss   sky130_fd_pr__res_high_po_1p41 l=85.07
 
 * PMOS REFERENCE
@@ -31,7 +31,7 @@ xmpb    vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.2
 * NMOS SINK GATE, WIDE SWING
 xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filter, no DC current
 

@@ -63,8 +63,8 @@ xmb2    fb      refs    sb2  sb2  sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=4 ad=5
 * error at Gm1 = 50 uS. Each carries two tail currents and the mirror's 2 uA.
 xmsnka  fa      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
 xmsnkb  fb      vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=124 nf=16 ad=17.98 as=20.2275 pd=128.64 ps=144.72
-xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xmcsa   ma      vbnc    fa   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmcsb   cmb     vbnc    fb   vss  sky130_fd_pr__nfet_01v8 l=0.5 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * STAGE-1 MIRROR
 * Small and degenerated, so its pole stays well above the crossover. The

@@ -20,10 +20,8 @@ xmsinkp foldp vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=640 nf=64 ad=92.8 a
 xmsinkn foldn vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=640 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14
 
 * NMOS CASCODES
-* Wide for a low Vdsat, so at the low peak they keep 50 mV over it with the
-* folding nodes lifted by high passives at ff_hot.
-xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; density of the vbnc diode
-xmcasnn outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8 l=0.5 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xmcasnp outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; density of the vbnc diode
+xmcasnn outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * PMOS CASCODES AND SOURCES
 * 55 uA, of which 5 feed the level shifter. The peak load current is about 20 uA.

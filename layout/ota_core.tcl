@@ -7,8 +7,8 @@ array set size {
   xminn   {pfet_01v8_lvt 480 0.5 48}
   xmsinkp {nfet_01v8 640 2 64}
   xmsinkn {nfet_01v8 640 2 64}
-  xmcasnp {nfet_01v8 128 0.5 32}
-  xmcasnn {nfet_01v8 128 0.5 32}
+  xmcasnp {nfet_01v8 32 0.5 8}
+  xmcasnn {nfet_01v8 32 0.5 8}
   xmcaspp {pfet_01v8_lvt 64 0.5 8}
   xmcaspn {pfet_01v8_lvt 64 0.5 8}
   xmsrcp  {pfet_01v8_lvt 160 2 16}
@@ -32,8 +32,8 @@ array set size {
   xmb2    {pfet_01v8_lvt 40 1 4}
   xmsnka  {nfet_01v8 124 8 16}
   xmsnkb  {nfet_01v8 124 8 16}
-  xmcsa   {nfet_01v8 10 0.5 4}
-  xmcsb   {nfet_01v8 10 0.5 4}
+  xmcsa   {nfet_01v8 2.5 0.5 1}
+  xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
   xmmirb  {pfet_01v8_lvt 8 2 1}
   xmc     {pfet_01v8_lvt 40 0.5 4}
