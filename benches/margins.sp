@@ -95,7 +95,8 @@ else
   let idda_ua = abs(@m.xdut.xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let ishift_ua = abs(@m.xdut.xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8[id])*1e6
   let gm_pair_ms = @m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
-  print itail_ua isink_ua ibranch_ua idda_ua ishift_ua gm_pair_ms
+  let gm_dda_us = @m.xdut.xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+  print itail_ua isink_ua ibranch_ua idda_ua ishift_ua gm_pair_ms gm_dda_us
   let index = 0
   while index < 3
     let sat_margin_mv = sat_all[index]

@@ -36,7 +36,7 @@ array set size {
   xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
   xmmirb  {pfet_01v8_lvt 8 2 1}
-  xmc     {pfet_01v8_lvt 40 0.5 4}
+  xmc     {pfet_01v8_lvt 44 0.5 4}
   xm2p    {pfet_01v8_lvt 18 0.5 2}
   xm2n    {pfet_01v8_lvt 18 0.5 2}
 
@@ -493,8 +493,8 @@ proc quad {xc yb first second} {
 }
 set qa [expr {$xc2 - 14}]
 set qb [expr {$xc2 + 14}]
-set quada [quad $qa [expr {[lindex $mcbox 3] + 6}] {xma1 outps sa1 fa} {xma2 refs sa2 fb}]
-set quadb [quad $qb [expr {[lindex $mcbox 3] + 6}] {xmb1 outns sb1 fa} {xmb2 refs sb2 fb}]
+set quada [quad $qa [expr {[lindex $mcbox 3] + 5}] {xma1 outps sa1 fa} {xma2 refs sa2 fb}]
+set quadb [quad $qb [expr {[lindex $mcbox 3] + 5}] {xmb1 outns sb1 fa} {xmb2 refs sb2 fb}]
 set q1 [lindex $quada 0 1]
 set q2 [lindex $quada 3 3]
 
