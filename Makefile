@@ -22,10 +22,14 @@ SINE_RUN := build/signoff/integrator.sim.sine/spec/sine/tt
 # The run named above the figures table. Set it when build/signoff is not from HEAD.
 DATASHEET_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
-.PHONY: sim check signoff build layout layout-png test clean crossings datasheet model-sweeps mc-sweep
+.PHONY: deps sim check signoff build layout layout-png test clean crossings datasheet model-sweeps mc-sweep
+
+# PYTHON PACKAGES
+deps:
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB
-sim: layout
+sim: deps layout
 	@status=0
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt --samples 0 || status=$$?
 	if [ ! -f $(SINE_RUN)/sine.dat ]; then
@@ -156,6 +160,8 @@ datasheet:
 	  --values "drawn core=build/signoff/ota_core/spec" \
 	  --model-rows model_thd,dynamic_range,model_noise \
 	  --update README.md --update doc/datasheet.md --out doc/figures.md || status=$$?
+	$(PYTHON) doc/figures.py --run "$(DATASHEET_RUN)" \
+	  --values "extracted core=build/signoff/skews/spec" --out doc/figures_skews.md || status=$$?
 	exit $$status
 
 # MODEL RECORDS

@@ -155,3 +155,68 @@ The first cut was read at a review of its cells, benches, operating points and l
      - The comment now says what the replica does. The design notes give Rc at the three corners.
      - margins mc_kohm: 15.3, 20.9 and 13.6 kOhm at tt, ss_cold and ff_hot.
 
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn and extracted core, the model and the datasheet were read as at a design review, from the cells, the layout script, the extracted parasitics and the sign-off run's own files. Five faults were found. R20 to R22 concern the model and stay open until the model is carried into the low-power band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Above its crossover the common-mode loop sat on a shelf near 0 dB. Its gain margin was 4.4 to 5.8 dB at ss_cold, and at the sf_cold skew the shelf rose above 0 dB and the loop oscillated. The shelf follows stage 2's gm times Rc, and Rc spread 2:1, highest where stage 2 is strongest.
+     - Blocks the IP at a process skew.
+     - Mc's gate comes from a self-cascode replica below a follower copy of cmg, which holds Rc within 8.5 to 12.6 kOhm, Mc is 44/0.5, and a 0.2 pF MIM across each output shifter lifts the phase on the shelf. The law was chosen from a measured sweep of Mc's width (design notes, common-mode loop).
+     - cmloop gm_db and pm_deg at every corner (rows cm_gain_margin and cm_phase_margin) and at six skews and cold corners (signoff/skews.toml). Met: 12.7 dB at ss_cold and 61.4 deg at ff_hot, 11.7 dB at sf_cold and 57.5 deg at sf_hot (`signoff sim` of cmloop at this revision). The planted fault follower_on_bias_line is caught by cm_gain_margin.
+   * - R20
+     - The model's common-mode error predicts neither the 2 MHz line nor the static error (0.12 against 0.35 mV at tt).
+     - Wrong figure.
+     - Open: the dynamic term is to be modelled from a block run at the corner, with the modes.
+     - Open. No row yet.
+   * - R21
+     - The model counts the pair's gate capacitance twice in its noise gain, about 18 percent high.
+     - Wrong figure.
+     - Open: one referral, with the modes.
+     - Open. No row yet.
+   * - R22
+     - The dynamic range does not say its full scale.
+     - Unstated definition.
+     - Open: the full scale is to be defined at the input and both figures printed, with the modes.
+     - Open. No row yet.
+   * - R23
+     - make sim took 3.5 minutes, nearly all of it the thirty-period sine on the extracted core, and that run was most of CI's CPU.
+     - Slow main job.
+     - The sine bench starts its slow pole at rest and measures the last two of five periods (R15).
+     - make sim on a fresh clone, and the CPU time that .ci/run prints (design notes, sine window and CI time).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's next section (a tracking common-mode loop, two modes, the drawn macro) was read against the built cells and R19, with nothing simulated. Five faults were found. R24 and R25 concern the common-mode loop and are fixed here. R26 to R28 concern the modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - An Rc that tracks the DDA degeneration is lowest at ff_hot, where the phase margin binds, and highest cold, where the gain margin binds.
+     - Both margins cannot hold with that law.
+     - The law was chosen from a measured sweep of Mc's width at every corner and skew before the bias was built. The sweep showed a window of gm2 Rc from 2.7 to 3.1 with 2 dB and 3 deg kept, and none of the replicas tried gave the falling Rc it asked for. The shifter bypass widened the window, so a flat Rc holds it.
+     - make mc-sweep (outside CI) and the table in the design notes. The loop rows of integrator.toml and skews.toml, as for R19.
+   * - R25
+     - A replica on cmg itself would draw current from cmb, and the former copy of cmg sat 44 to 84 mV from it.
+     - The tracking error exceeds the window of R24.
+     - A unity-gain follower copies cmg onto the replica's source without drawing current from it. The replica's upper device works in triode at 10 to 15 mV, as Mc does at none.
+     - The margins bench on the schematic: the copy sits within 2.1 mV of cmg at every corner and skew (design notes, bias generator), and every device of the replica keeps 50 mV over its Vdsat at the three corners (row saturation_margin).

@@ -19,9 +19,12 @@ The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from t
 | cmfb | DDA split tails, pfet_01v8_lvt | 128/8 each | 10 uA each |
 | cmfb | degeneration, res_high_po_1p41 | 2 x 30 kOhm a pair | |
 | cmfb | stage-1 sinks, nfet_01v8 | 124/8 each | 22 uA each |
-| cmfb | stage-1 mirror, pfet_01v8_lvt with 40 kOhm | 8/2 each | 2.2 uA each |
+| cmfb | stage-1 mirror, pfet_01v8_lvt with 20 kOhm | 8/2 each | 2.2 uA each |
 | cmfb | Cc, cap_mim_m3_1 | 22.2 x 22.2 | 1.0 pF each |
-| cmfb | Mc, pfet_01v8_lvt in triode | 5.4/0.5 | 15 kOhm |
+| cmfb | Mc, pfet_01v8_lvt in triode | 44/0.5 | 11 kOhm |
+| cmfb | shifter bypass, cap_mim_m3_1 | 10 x 10 | 0.2 pF each |
+| bias | cmg follower, nfet_01v8_lvt pair and pfet_01v8_lvt mirror | 10/2 and 56/4 | 10 uA a side |
+| bias | Mc gate replica, pfet_01v8_lvt self-cascode | 80/0.5 over 160/2 | 1.5 uA |
 | cmfb | stage 2, pfet_01v8_lvt | 18/0.5 each | 37 uA each |
 | rcnet | Rin, res_high_po_1p41 | 1.41/172.5 | 40 kOhm |
 | rcnet | Cf, cap_mim_m3_1 | 2 x 21.57 x 21.57 | 1.88 pF |
@@ -34,7 +37,7 @@ iref enters a single NMOS diode stacked on a 20 kOhm res_high_po. The pin sits a
 
 Two copies of the input leg (same device and resistor, gate on vbnc) each carry iref without any feedback, and the generator needs no start-up circuit. One feeds the PMOS reference xmp0, a plain diode at the sources' density. Its Vsd is its Vsg rather than the sources' 0.3 V, so every PMOS current sits a few percent low, and the NMOS family, fed by the cascoded copy xmp1, follows by the same ratio. The other feeds the PMOS cascode gate, a diode (1/0.5) at twenty times the cascodes' density. The sources keep Vsg(xmpb) - Vsg(cascode) of Vsd, which grows with their Vdsat over corners (R17). The correction current now stays within 36.7 to 37.5 uA over the three corners, against 33.3 to 40.1 uA in the first cut.
 
-The Mc gate replica is a stage-2 copy at a quarter of its current and a diode below it. The copy is diode-connected at about 0.7 V of Vsd where stage 2 runs at 1.2 to 1.8 V, so at L = 0.5 cmg sits up to 90 mV from it, and Rc moves by that much (R18). Rc reads 15.3, 20.9 and 13.6 kOhm at tt, ss_cold and ff_hot (margins bench, mc_kohm). No row depends on a closer match, so the comment in bias.sp now says what the replica does.
+Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower (an lvt NMOS pair with a PMOS mirror, 20 uA) copies cmg onto cx without drawing current from it, and a self-cascode (xmcr, 80/0.5, over xmcq, 160/2) carries 1.5 uA from cx down to vmc. xmcr runs in triode at 10 to 15 mV of Vsd, as Mc does at none, so the two share their short-channel effects. A sink on the mirror's diode side matches the replica's current, so both halves of the follower carry the same current, and cx sits within 2.1 mV of cmg at every corner and skew (margins bench on the schematic). The bias block gains a cmg port for it, which the top ties to the joined cmb/cmg net and the loop benches tie to the stage-2 side of their break.
 
 ## Saturation margins
 
@@ -54,15 +57,52 @@ vcmref must draw no DC current, because its source impedance turns a current int
 
 ## Common-mode loop
 
-Stage 1 has Gm1 = 4 Gm_pair, about 59 uS into cmb, with Gm_pair = 1/(Rs + 2/gm) = 1/(60k + 8k) for each degenerated pair at 10 uA. With Mc at 15 kOhm, k = 1 + Gm1 Rc/2 = 1.44. The measured loop gain is single-pole from a few kHz to the crossover, because at the break the stage-1 current flows through Mc and Cc straight into the outputs, so we size the loop from the measured curve.
+Stage 1 has Gm1 = 4 Gm_pair, about 56 uS into cmb at tt, with Gm_pair = 1/(Rs + 2/gm) for each degenerated pair at 10 uA (Rs = 60 kOhm, gm from the margins bench). Mc (44/0.5) gives Rc of 8.5 to 12.6 kOhm, so k = 1 + Gm1 Rc/2 stays between 1.22 and 1.39. Above the crossover the next stage's input resistors make the outputs' common-mode load resistive, and the loop sits on a shelf whose height follows stage 2's gm times Rc. Its gain margin is set on that shelf, where the phase reaches -180 deg at 12 to 39 MHz. A 0.2 pF MIM across each output shifter (xcbp, xcbn) moves that crossing up, because the 30 kOhm shifters and the DDA gates otherwise put a pole near 20 MHz.
 
-| corner | DC gain at the lower peak | crossover | phase margin, extracted | phase margin, schematic |
-|---|---|---|---|---|
-| tt | 92.7 dB | 3.2 MHz | 83.2 deg | 87.7 deg |
-| ss_cold | 96.4 dB | 3.8 MHz | 105.1 deg | 110.8 deg |
-| ff_hot | 79.7 dB | 3.2 MHz | 65.2 deg | 69.0 deg |
+The loop on the extracted core, worst of balanced and both peaks, from `signoff sim signoff/integrator.toml cmloop` and `signoff sim signoff/skews.toml cmloop` on this revision. Rc and stage 2's gm come from the margins bench on the schematic, and the shelf is |T| at 10 MHz at balance. The skews take high passives cold and low passives hot.
 
-The crossover sits at 3 to 4 MHz, below the 5 to 15 MHz the plan aimed for, because the Cc that holds the phase at ff_hot also loads the outputs. The loop gain at 2 MHz is therefore small, and the 2 MHz common-mode line is set mainly by how little the DDA makes of it (see failures 16 and 23).
+| corner | Rc | stage 2 gm | Gm1 | Gm1 Rc/2 | gm2 Rc | shelf | phase margin | gain margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.0 kOhm | 344 uS | 56 uS | 0.31 | 3.79 | -8.1 dB | 77.2 deg at 2.9 MHz | 14.5 dB at 21 MHz |
+| ss_cold | 11.9 kOhm | 432 uS | 53 uS | 0.32 | 5.15 | -6.4 dB | 90.6 deg at 2.8 MHz | 12.7 dB at 32 MHz |
+| ff_hot | 10.4 kOhm | 300 uS | 60 uS | 0.31 | 3.11 | -10.4 dB | 61.4 deg at 3.1 MHz | 13.9 dB at 14 MHz |
+| sf_cold | 12.1 kOhm | 413 uS | 53 uS | 0.32 | 5.00 | -5.9 dB | 92.5 deg at 3.0 MHz | 11.7 dB at 32 MHz |
+| fs_cold | 9.0 kOhm | 392 uS | 52 uS | 0.24 | 3.54 | -9.1 dB | 82.5 deg at 2.5 MHz | 17.7 dB at 37 MHz |
+| sf_hot | 12.6 kOhm | 314 uS | 61 uS | 0.39 | 3.97 | -10.7 dB | 57.5 deg at 3.2 MHz | 12.9 dB at 12 MHz |
+| fs_hot | 10.5 kOhm | 308 uS | 60 uS | 0.32 | 3.24 | -11.2 dB | 59.5 deg at 2.9 MHz | 14.0 dB at 13 MHz |
+| tt_cold | 9.9 kOhm | 390 uS | 53 uS | 0.26 | 3.87 | -7.8 dB | 86.5 deg at 2.6 MHz | 15.3 dB at 36 MHz |
+| ff_cold | 8.5 kOhm | 356 uS | 53 uS | 0.22 | 3.01 | -9.0 dB | 83.2 deg at 2.5 MHz | 17.5 dB at 39 MHz |
+
+The least gain margin is 11.7 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew.
+
+### Choosing Rc
+
+Before the change, Mc (5.4/0.5) took its gate from a stage-2 replica diode with a second diode below it, and Rc spread 2:1, from 11.4 kOhm (ff_cold) to 26.4 kOhm (sf_cold). We first measured the landed core with Mc scaled (`make mc-sweep`, the extracted core with Mc's width multiplied, typical passives at the skews). Each cell gives the gain margin and the phase margin, worst of balanced and both peaks. Rc and stage 2's gm are those of the unscaled Mc.
+
+| corner | Rc | stage 2 gm | Mc x1 | x1.5 | x2 | x3 | x4 |
+|---|---|---|---|---|---|---|---|
+| tt | 15.3 kOhm | 344 uS | 9.7 dB / 83.2 deg | 12.9 / 74.3 | 14.4 / 69.3 | 14.8 / 64.3 | 14.2 / 61.6 |
+| ss_cold | 20.9 kOhm | 432 uS | 5.1 / 105.4 | 9.3 / 92.8 | 12.3 / 85.5 | 15.5 / 78.1 | 16.8 / 74.3 |
+| ff_hot | 13.6 kOhm | 300 uS | 11.5 / 65.2 | 12.9 / 58.1 | 12.7 / 54.1 | 11.5 / 49.8 | 10.7 / 47.4 |
+| sf_cold | 26.4 kOhm | 415 uS | unstable (-12 deg) | 3.2 / 83.4 | 6.5 / 95.2 | 10.7 / 83.8 | 13.1 / 77.4 |
+| sf_hot | 14.6 kOhm | 311 uS | 11.8 / 69.3 | 14.2 / 61.6 | 14.8 / 57.1 | 13.6 / 52.4 | 12.6 / 49.9 |
+| fs_cold | 16.3 kOhm | 394 uS | 10.8 / 85.7 | 14.1 / 77.1 | 15.7 / 72.3 | 15.9 / 67.5 | 15.2 / 65.0 |
+| fs_hot | 14.6 kOhm | 304 uS | 12.8 / 72.6 | 14.7 / 66.2 | 14.8 / 62.7 | 13.9 / 59.0 | 13.1 / 57.2 |
+| tt_cold | 14.3 kOhm | 391 uS | 9.3 / 89.7 | 12.9 / 80.0 | 14.8 / 74.8 | 15.8 / 69.4 | 15.4 / 66.7 |
+| ff_cold | 11.4 kOhm | 357 uS | 11.7 / 84.2 | 14.9 / 76.3 | 16.0 / 72.1 | 15.9 / 67.8 | 15.1 / 65.0 |
+
+Against gm2 Rc, the product of stage 2's gm and Rc, every corner falls on one curve: the gain margin reaches 12 dB below gm2 Rc of about 3.1 (sf_cold) to 4.6 (ss_cold), and the phase margin at ff_hot falls under 58 deg below about 2.7. With 2 dB and 3 deg kept for mismatch and a later re-extraction, the window was 2.7 to 3.1, about +/-7 percent, and it needed Rc lowest at sf_cold and highest at ff_hot, about 0.8:1. A law that tracks the DDA degeneration gives 1.1:1 the wrong way, because res_high_po is highest cold.
+
+Three replicas were tried on the schematic (Rc at sf_cold over Rc at ff_hot, with the gain of the law at tt taken out):
+
+| replica below the cmg copy | Rc at sf_cold / ff_hot | vmc at sf_cold |
+|---|---|---|
+| PMOS diode at 0.04 uA/sq, L = 0.5 (weak inversion, meant to give Rc in proportion to T) | 1.90 | 0.19 V |
+| the same at L = 1 and L = 2 | 1.10 and 0.93, with Mc 4 to 20 times larger for the same Rc | 0.14 and 0.12 V |
+| PMOS diode at 0.08 uA/sq, L = 0.5 | 1.49 | 0.15 V |
+| self-cascode, 80/0.5 over 160/2, 1.5 uA (kept) | 1.17 | 0.14 V |
+
+A diode replica runs at its full Vsg of Vsd while Mc sits at none, and at L = 0.5 drain-induced barrier lowering then gives the diode more current cold than Mc gets at the same gate drive, so Rc rose cold. Longer devices cure that but need an Mc of 140 to 210 um. The self-cascode's upper device works at Mc's own few millivolts. At 1.62 V and -40 C cmg sits only about 0.15 V above the pfet_01v8_lvt threshold, which is why Mc is 44 um wide. No replica gave the falling Rc that the window asked for, so the window was widened instead: the shifter bypass adds 3 to 4 dB of gain margin cold and costs no phase margin, and with it a flat Rc of about 11 kOhm holds both margins. Cc stays 1.0 pF. A 1.5 pF Cc also widened the window, but it raised the 2 MHz line to 0.64 mV at tt (failure 32).
 
 ## Mismatch shares of the common-mode error
 
@@ -194,9 +234,9 @@ The model follows the transistors within 2.3 dB from 0.4 to 1.3 Vpp. THD rises s
 
 ## Layout
 
-The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks, stage-1 sinks and cascodes and the feed cascodes on vss, then the DDA tails, the feed mirror and the stage-1 mirror on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
+The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks, stage-1 sinks and cascodes and the feed cascodes on vss, then the DDA tails, the feed mirror and the stage-1 mirror on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Above the bank sit the two shifter bypass capacitors, one over the other, each between its shifter's two pads. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
 
-`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 61,200 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 6.7 pF of wiring in all.
+`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 59,986 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 6.7 pF of wiring in all.
 
 What the extraction cost, row by row (worst corner, schematic against extracted):
 
@@ -227,8 +267,10 @@ The schematic figures have no wire-load estimates, since the block that held the
 - The common-mode crossover is 3 to 4 MHz, not 5 to 15 MHz.
 - The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
 - The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
-- The core is 0.061 mm2, not 0.05 mm2.
+- The core is 0.060 mm2, not 0.05 mm2.
 - The sine bench starts its slow pole at rest and measures the last two of five periods.
+- Mc's gate replica sits in the bias block and sees cmg through a follower, so bias gains a cmg port. The plan's replica copied cmg from a stage-2 diode (R25).
+- Rc is held nearly flat over corners rather than lowest where stage 2 is strongest, and a 0.2 pF bypass across each output shifter widens the window instead (common-mode loop section). Mc is 44/0.5, eight times the plan's width.
 
 ## Design failures
 
@@ -259,12 +301,17 @@ Each entry gives what was seen, its cause and the fix.
 23. Drawn, the 2 MHz common-mode line rose from 0.35 to 1.15 mV at tt, over the 0.5 mV row. The extraction puts about 160 fF on each DDA source (the four wells, tail drains and wiring). The 1 MHz current through it crosses the pair's own nonlinearity into a 2 MHz current that the two pairs add. Removing only the caps of the source nodes from the extracted netlist gave 0.29 mV. The DDA tails went from 5 to 10 uA, since the line falls with the square of the tail current, and the line reads 0.35 mV extracted.
 24. The sine and startup benches probed the tail node as v(xdut.xcore.xota.cs). In the extracted core that net is xota_cs, and signoff maps only one level of hierarchy, so the probe failed. The tail margin is judged by the margins bench on the schematic, and the probes were removed.
 
-25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. This case is open, and listed in signoff/pending.
+25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. The cause is the shelf: its height follows stage 2's gm times Rc, and the Mc gate replica put Rc highest (26.4 kOhm) where stage 2 is strongest, so gm2 Rc reached 11 at sf_cold against 4.1 at ff_hot. Mc's gate now comes from a self-cascode below a follower copy of cmg, which holds Rc within 8.5 to 12.6 kOhm, and a 0.2 pF bypass across each output shifter lifts the phase on the shelf. sf_cold keeps 11.7 dB of gain margin and 92.5 deg with high passives (common-mode loop section).
 
 26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU at a 10 ns step (about 50 s at the 20 ns step now used, which moves the model THD by 0.001 dB), once the rising and falling branches are averaged, which cancels the output capacitance's lag.
 27. Under the planted fault the transfer into 160 kOhm reached only +/-0.70 V, and the model bench stopped, because it asked for +/-0.8 V. The bench now fits the range that both transfers cover, up to 0.8 V, and stops only below 0.6 V, the sine's peak with room for its harmonics. The triangle into 160 kOhm was widened from 10 to 15 mV.
 28. The model's Norton current was first a Chebyshev series of degree 10. It gave the closest THD agreement at 1.0 Vpp (-0.23 dB at tt), but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, because it smeared the gain's knee near the swing's edge over the whole range. The series is now of degree 24, where the fit has converged (0.031 percent at worst), and the bench stops above 0.1 percent of misfit.
 29. A signoff run of ota_core.toml failed with no layout file, because `make model-sweeps`, started beside it, runs `make layout`, which removes build/layout before it draws again. Nothing was wrong with the core, and the rerun passed. make targets that depend on layout must not run beside a sign-off run, since the layout script writes into build/layout itself.
+
+32. A Cc of 1.5 pF widened the common-mode window (gain margin 14 dB or more cold, 60 deg at ff_hot with Mc 14 times wider), but it raised the 2 MHz line at tt from 0.35 to 0.64 mV, over the 0.5 mV row, and cm_error to 1.28 mV. The line rises as Cc rises and as Rc falls (0.41 mV at 11 kOhm, 0.48 mV at 7.5 kOhm, both at 1.0 pF). Cc stayed 1.0 pF and the shifter bypass took its place.
+33. The first Mc replica below the cmg copy was a PMOS diode near weak inversion, meant to give Rc in proportion to T. It gave Rc 1.9 times higher at sf_cold than at ff_hot, because the diode at its full Vsd gets more current from drain-induced barrier lowering than Mc gets at none, and more so cold. The self-cascode replaced it (common-mode loop section).
+34. Lowering vbnc for the NMOS cascodes' margin at ff_hot_slow_rc (cascodes 128/0.5, the vbnc diode and the iref copies at 24/0.5, stage-1 cascodes 10/0.5) met 50 mV there and at ff_hot, but the stage-1 cascodes' new operating point cost the common-mode loop 1.7 dB of gain margin at ss_cold and 5.5 deg at ff_hot on the schematic, and the extracted gain margin fell to 9.97 dB. It was backed out, and the crossing stays listed (crossings).
+35. The stage-1 mirror at 16/2 cured its margin at fs_hot, but its doubled gate capacitance lowered its pole and cost 5 deg of common-mode phase margin at ff_hot. It went back to 8/2, and its degeneration from 40 to 20 kOhm gives the same margin.
 
 ## Crossings
 
