@@ -2,7 +2,9 @@
 
 The IP is the first integrator of a continuous-time delta-sigma modulator on SKY130, built from 1.8 V devices only. A fully differential folded-cascode OTA (pfet_01v8_lvt input pair, PMOS sources, NMOS cascode sink) is closed around two res_high_po input resistors (40 kOhm) and two cap_mim_m3_1 feedback capacitors (1.88 pF), for a unity-gain frequency of 2.0 MHz. The output common mode is held at the reference by a two-stage DDA loop. Its first stage is bridged by a transistor and capacitor (Mc and Cc), which add a zero and a pole, so the loop behaves as a single stage at high frequency and stays stable with the output pole very low.
 
-The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.061 mm2. The bias generator and the passives are delivered as schematics.
+The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.060 mm2. The bias generator and the passives are delivered as schematics.
+
+Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the three corners of the sign-off and at six process skews and cold corners (sf and fs at -40 C and 1.62 V and at 85 C and 1.98 V, tt at -40 C, ff at -40 C and 1.98 V, with high passives cold and low passives hot). Above its crossover the common-mode loop sits on a shelf 6 to 11 dB below 0 dB, whose height follows stage 2's gm times Rc. Mc's gate replica holds Rc within about 20 percent over corners, and a 0.2 pF bypass across each output shifter keeps the phase on the shelf.
 
 ## Pins
 
