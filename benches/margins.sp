@@ -32,6 +32,8 @@ set devices = ( $devices xcore.xota.xmsrcp.msky130_fd_pr__pfet_01v8_lvt xcore.xo
 set devices = ( $devices xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshn.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshr.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfcnb.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmfsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmflev.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfrep.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmfsnk.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfgsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfgdio.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmta2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmtb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 )
@@ -49,6 +51,7 @@ let tail_all = vector(3)
 let icorrp_all = vector(3)
 let icorrn_all = vector(3)
 let rc_all = vector(3)
+let vcmref_all = vector(3)
 let misses = 0
 let index = 0
 foreach target 0 0.5 -0.5
@@ -79,6 +82,7 @@ foreach target 0 0.5 -0.5
   let icorrp_all[index] = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let icorrn_all[index] = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let rc_all[index] = 1e-3/@m.xdut.xcore.xcmfb.xmc.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let vcmref_all[index] = abs(i(vcmr))*1e9
   let index = index + 1
 end
 
@@ -100,7 +104,8 @@ else
     print sat_margin_mv tail_margin_v icorr_ua
     let icorr_ua = icorrn_all[index]
     let mc_kohm = rc_all[index]
-    print icorr_ua mc_kohm
+    let vcmref_na = vcmref_all[index]
+    print icorr_ua mc_kohm vcmref_na
     let index = index + 1
   end
 end

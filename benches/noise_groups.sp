@@ -81,16 +81,16 @@ foreach dev xmcaspp xmcaspn
   let cascode = cascode + onoise.m.xcore.xota.{$dev}.$pfet^2
 end
 let tail = onoise.m.xcore.xota.xmtail.$pfet^2
-foreach dev xmshp xmshn xmshr xmshc xmsnka xmsnkb xmcsa xmcsb
+foreach dev xmshp xmshn xmshr xmshc xmfsnk xmsnka xmsnkb xmcsa xmcsb
   let cmfb = cmfb + onoise.m.xcore.xcmfb.{$dev}.$nfet^2
 end
-foreach dev xmfcna xmfcnb
+foreach dev xmfcna xmfcnb xmfgdio
   let cmfb = cmfb + onoise.m.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
-foreach dev xmfdio xmfeed xmta1 xmta2 xma1 xma2 xmtb1 xmtb2 xmb1 xmb2 xmmira xmmirb xmc xm2p xm2n
+foreach dev xmfdio xmfeed xmfsrc xmflev xmfrep xmfgsrc xmta1 xmta2 xma1 xma2 xmtb1 xmtb2 xmb1 xmb2 xmmira xmmirb xmc xm2p xm2n
   let cmfb = cmfb + onoise.m.xcore.xcmfb.{$dev}.$pfet^2
 end
-foreach dev xrshp xrshn xrshr xrdega1 xrdega2 xrdegb1 xrdegb2 xrmira xrmirb
+foreach dev xrshp xrshn xrshr xrfdio xrfeed xrdega1 xrdega2 xrdegb1 xrdegb2 xrmira xrmirb
   let cmfb = cmfb + onoise_r.xcore.xcmfb.{$dev}.x0.rbody^2 + onoise_r.xcore.xcmfb.{$dev}.x0.rhead^2
 end
 foreach dev xmnb xmnx xmny xmnc0 xmn0 xmnv

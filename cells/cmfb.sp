@@ -13,16 +13,37 @@ xmshr   refs    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 
 
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
-* DC current through its source impedance. These devices move 3 to 5 percent
-* per volt of Vds. The copy's drain is therefore held near the reference
-* sink's Vds by a cascode split in two, gates on the midpoints of the two
-* pairs (refs plus a Vsg), whose swings cancel. The PMOS mirror is L = 12
-* because its output sits 0.2 to 0.9 V below its diode.
+* DC current through its source impedance. The copy's drain must sit at the
+* reference sink's Vds (refs), since these L = 8 sinks move about 5 percent
+* per volt. It is held there by the cascodes, whose gate is refs lifted by a
+* PMOS follower, dropped by an equal PMOS diode and lifted again by an NMOS
+* diode at the cascodes' density, so no NMOS Vgs is set against a PMOS Vsg.
 xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
-xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xmfcna  fdiode  fgate   fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmfcnb  fdiode  fgate   fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* FEED MIRROR
+* The diode sits at its Vsg and the output at VDD - 0.6 V, and even at L = 12
+* these devices move 1.3 to 1.8 percent per volt. The 30 kOhm resistors
+* degenerate the mirror about fourfold. A cascoded output does not fit: its
+* gate would sit at VDD less two Vsg, which is near 0 V at 1.62 V and -40 C.
+xrfdio  vdd     pfdio   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
+xmfdio  fdiode  fdiode  pfdio vdd sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xrfeed  vdd     pfeed   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
+xmfeed  vcmref  fdiode  pfeed vdd sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+
+* CASCODE GATE
+* flev is refs plus a Vsg, and frep is flev less the Vsg of a diode at the
+* follower's density, a copy of refs that can take current. The follower
+* carries three quarters of the 10 uA source, so the vbp and vbn currents,
+* which drift apart by 10 percent over corners, barely move its density.
+* Both PMOS keep their well at flev. The NMOS diode matches a cascode half.
+xmfsrc  flev    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmflev  vss     refs    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xmfrep  frep    frep    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmfsnk  frep    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+xmfgsrc fgate   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmfgdio fgate   fgate   frep vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
 * Split tails with a resistor between the sources: no DC drop at balance,
