@@ -138,8 +138,8 @@ crossings:
 	status=0
 	$(SIGNOFF) sim sweeps/crossings.toml sine ac cmloop dmloop noise startup \
 	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot --samples 0 2>&1 | tee $(LOG_DIR)/crossings.log || status=$$?
-	$(SIGNOFF) sim sweeps/crossings_schematic.toml margins noise_groups \
-	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot 2>&1 | tee -a $(LOG_DIR)/crossings.log || status=$$?
+	$(SIGNOFF) sim signoff/schematic.toml margins noise_groups \
+	  --corner ss_cold_high,ff_hot_low,ss_cold_fast_rc,ff_hot_slow_rc,sf_cold,fs_hot,sf_hot,fs_cold,tt_cold,ff_cold 2>&1 | tee -a $(LOG_DIR)/crossings.log || status=$$?
 	exit $$status
 
 # DATASHEET

@@ -44,14 +44,15 @@ set devices = ( $devices xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt xcore.x
 * The servo holds the differential output at 0 and at +/-0.5 V, so each
 * output reaches 0.35 and 0.85 V at a peak. Figures are printed only when
 * the servo met its target at all three points, because a missed target is
-* an operating point other than the one asked for.
+* an operating point other than the one asked for. The vcmref current starts
+* at -1, so a point where it was not read counts as a miss too.
 set labels = ( bal hi lo )
 let sat_all = vector(3)
 let tail_all = vector(3)
 let icorrp_all = vector(3)
 let icorrn_all = vector(3)
 let rc_all = vector(3)
-let vcmref_all = vector(3)
+let vcmref_all = vector(3)*0 - 1
 let misses = 0
 let index = 0
 foreach target 0 0.5 -0.5
@@ -83,11 +84,15 @@ foreach target 0 0.5 -0.5
   let icorrn_all[index] = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let rc_all[index] = 1e-3/@m.xdut.xcore.xcmfb.xmc.msky130_fd_pr__pfet_01v8_lvt[gds]
   let vcmref_all[index] = abs(i(vcmr))*1e9
+  if vcmref_all[index] < 0
+    echo "margins: the vcmref current was not read at $label"
+    let misses = misses + 1
+  end
   let index = index + 1
 end
 
 if misses > 0
-  echo "margins: no figures, the servo missed $&misses of 3 targets"
+  echo "margins: no figures, $&misses misses at the three targets"
 else
   let itail_ua = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let isink_ua = abs(@m.xdut.xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8[id])*1e6
