@@ -38,11 +38,11 @@ xmfeed  vcmref  fdiode  pfeed vdd sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad
 * carries three quarters of the 10 uA source, so the vbp and vbn currents,
 * which drift apart by 10 percent over corners, barely move its density.
 * Both PMOS keep their well at flev. The NMOS diode matches a cascode half.
-xmfsrc  flev    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xmfsrc  flev    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 xmflev  vss     refs    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
 xmfrep  frep    frep    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmfsnk  frep    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-xmfgsrc fgate   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=8 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmfsnk  frep    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=2 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmfgsrc fgate   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmfgdio fgate   fgate   frep vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
