@@ -18,10 +18,16 @@ array set size {
   xmshn   {nfet_01v8 26 8 4}
   xmshr   {nfet_01v8 26 8 4}
   xmshc   {nfet_01v8 26 8 4}
-  xmfcna  {nfet_01v8_lvt 7 1 1}
-  xmfcnb  {nfet_01v8_lvt 7 1 1}
+  xmfcna  {nfet_01v8_lvt 14 1 2}
+  xmfcnb  {nfet_01v8_lvt 14 1 2}
   xmfdio  {pfet_01v8_lvt 84 12 12}
   xmfeed  {pfet_01v8_lvt 84 12 12}
+  xmfsrc  {pfet_01v8_lvt 30 2 4}
+  xmflev  {pfet_01v8_lvt 84 1 12}
+  xmfrep  {pfet_01v8_lvt 28 1 4}
+  xmfsnk  {nfet_01v8 12 2 2}
+  xmfgsrc {pfet_01v8_lvt 7.5 2 1}
+  xmfgdio {nfet_01v8_lvt 14 1 2}
   xmta1   {pfet_01v8_lvt 128 8 16}
   xmta2   {pfet_01v8_lvt 128 8 16}
   xmtb1   {pfet_01v8_lvt 128 8 16}
@@ -49,6 +55,8 @@ array set size {
   xrdegb2 {res_high_po_1p41 1.41 128.67}
   xrmira  {res_high_po_1p41 1.41 172.51}
   xrmirb  {res_high_po_1p41 1.41 172.51}
+  xrfdio  {res_high_po_1p41 1.41 128.79}
+  xrfeed  {res_high_po_1p41 1.41 128.79}
 
   xccp    {cap_mim_m3_1 22.2 22.2}
   xccn    {cap_mim_m3_1 22.2 22.2}
@@ -456,13 +464,21 @@ set cnbox [group p vss $xc1 0 {
   shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDB BDCA} {outps refs vss fcopy outns} {vbn} vss 1}
   sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA BAAB ABBA BAAB} {fa vss fb} {vbn} vss 1}
   casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
-  fcn {{{xmfcna wa fcopy fdiode} {xmfcnb wb fcopy fdiode}} {AB} {fdiode fcopy vss} {wa wb} vss}
+  fcn {{{xmfcna fgate fcopy fdiode} {xmfcnb fgate fcopy fdiode} {xmfgdio fgate frep fgate}} {ACB} {fdiode fcopy frep fgate vss} {fgate} vss}
 } box]
 set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
   tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCD BADC CDAB DCBA ABCD BADC CDAB DCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd 1}
-  feed {{{xmfdio fdiode vdd fdiode} {xmfeed fdiode vdd vcmref}} {AB BA AB BA} {fdiode vdd vcmref} {fdiode} vdd 1}
+  feed {{{xmfdio fdiode pfdio fdiode} {xmfeed fdiode pfeed vcmref}} {AB BA AB BA} {fdiode pfdio vdd pfeed vcmref} {fdiode} vdd 1}
   mirror {{{xmmira ma pma ma} {xmmirb ma pmb cmb}} {AB} {ma pma vdd pmb cmb} {ma} vdd}
 } box]
+
+# FEED GATE GENERATOR
+# Its sink sits left of the stage-1 cascodes and its two sources left of the
+# stage-1 mirror, each a row of its own in the free corner of its ring.
+set fsnkbox [matched [expr {[lindex $box(casc) 0] - 9.2}] [lindex $box(casc) 1] {p vss} \
+    {{xmfsnk vbn vss frep}} {AA} {frep vss} {vbn} vss 1]
+set fsrcbox [matched [expr {[lindex $box(feed) 0] + 12.5}] [lindex $box(mirror) 1] {n vdd} \
+    {{xmfsrc vbp vdd flev} {xmfgsrc vbp vdd fgate}} {AABAA} {flev vdd fgate} {vbp} vdd 1]
 
 # CMFB, SECOND COLUMN
 # Bottom to top: Cc, Mc in its well at cmg, the two DDA pairs, each a
@@ -507,8 +523,16 @@ set resbox [resistors [expr {$xc2 - 14 * 1.89}] [expr {$band + 40}] {
   xrdegb2 3 wb sb2
   xrmira 4 vdd pma
   xrmirb 4 pmb vdd
+  xrfdio 3 vdd pfdio
+  xrfeed 3 pfeed vdd
 } vss]
 set resring [ring p vss {*}[grow $resbox 1.5]]
+
+# The follower and the replica diode of the feed gate, in their own well at
+# flev, above the resistor bank.
+set levbox [group n flev [expr {$xc2 - 20.4}] 200 {
+  lev {{{xmflev refs flev vss} {xmfrep frep flev frep}} {ABA ABA} {vss flev frep} {refs frep} flev 1}
+} box]
 
 # CMFB TRUNKS
 proc pad {name end} {
@@ -524,6 +548,9 @@ set yvbp [expr {max([lindex $box(tails) 3], $pb) + 1}]
 set yvbn [expr {min([lindex $box(sink) 3], $nt) - 0.5}]
 set ycasc [expr {min([lindex $box(casc) 3], $nt) - 2.0}]
 set yquad [expr {$q1 + 5}]
+set yfrep [expr {[lindex $levbox 1] + 4}]
+set yfgate [expr {[lindex $fsrcbox 1] + 1.5}]
+set yflev [expr {[lindex $fsrcbox 1] + 3}]
 proc level {i} {return [expr {$::band + $i}]}
 
 # Narrow rows of the first column: one net a slot, 0.8 um apart. Long
@@ -531,7 +558,7 @@ proc level {i} {return [expr {$::band + $i}]}
 proc slot {i} {return [expr {$::xc1 - 4 + 0.8 * $i}]}
 proc long {i} {return [expr {$::xc1 + 36 + $i}]}
 foreach {net x y1 y2} [list \
-    wa [slot 0] [lindex $box(fcn) 1] [expr {[level 5] + 0.3}] \
+    fgate [slot 0] [lindex $box(fcn) 1] [expr {$yfgate + 0.3}] \
     ma [slot 1] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     cmb [slot 2] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     fdiode [slot 3] [lindex $box(fcn) 1] [lindex $box(feed) 3] \
@@ -540,12 +567,12 @@ foreach {net x y1 y2} [list \
     fb [slot 6] $c1 [expr {max($yquad + 4.3, [lindex $box(casc) 3])}] \
     fcopy [slot 7] $c1 $c2 \
     vbnc [slot 8] [expr {min([lindex $box(casc) 1], $ycasc - 0.3)}] [lindex $box(casc) 3] \
-    wb [slot 9] [lindex $box(fcn) 1] [expr {[level 6] + 0.3}] \
+    frep [slot 9] [lindex $box(fcn) 1] [expr {$yfrep + 0.3}] \
     vdd [slot 4] [lindex $box(feed) 1] $p2 \
     pma [expr {$xc1 - 8}] [expr {[level 13] - 0.3}] [lindex $box(mirror) 3] \
     pmb [expr {$xc1 + 8}] [expr {[level 14] - 0.3}] [lindex $box(mirror) 3] \
-    vbn [expr {$xc1 - 10}] $c1 [lindex $box(sink) 3] \
-    vbp [expr {$xc1 - 43.5}] [lindex $box(tails) 1] [expr {$yvbp + 0.3}] \
+    vbn [expr {$xc1 - 10}] $c1 [lindex $fsnkbox 3] \
+    vbp [expr {$xc1 - 43.5}] [lindex $box(tails) 1] [lindex $fsrcbox 3] \
     outps [long 0] $c1 [expr {[level 2] + 0.3}] \
     outns [long 1] $c1 [expr {[level 3] + 0.3}] \
     refs [long 2] $c1 [expr {[level 4] + 0.3}] \
@@ -554,7 +581,25 @@ foreach {net x y1 y2} [list \
     sb1 [long 5] [expr {$yquad + 6.7}] [lindex $box(tails) 3] \
     sb2 [long 6] [expr {$yquad + 7.7}] [lindex $box(tails) 3] \
     vdd [long 7] $p1 [lindex $box(feed) 3] \
-    vcmref [long 13] [expr {[level 11] - 0.3}] [lindex $box(feed) 3]] {
+    vcmref [long 13] [expr {[level 11] - 0.3}] [lindex $box(feed) 3] \
+    pfdio [long 8] [expr {[level 5] - 0.3}] [lindex $box(feed) 3] \
+    pfeed [long 9] [expr {[level 6] - 0.3}] [lindex $box(feed) 3]] {
+  trunk $net $x $y1 $y2
+}
+
+# Feed gate generator: its own trunks, and the follower's well above the bank.
+lassign $fsnkbox xs ys - ysnk
+lassign $fsrcbox xf yf - ysrc
+lassign $levbox - l1 - l2
+foreach {net x y1 y2} [list \
+    frep [expr {$xs + 2.5}] $ys [expr {$yfrep + 0.3}] \
+    vss [expr {$xs + 6}] [expr {$ys - 1.5}] $ysnk \
+    vdd [expr {$xf + 8.5}] $yf [lindex $cpbox 3] \
+    flev [expr {$xf + 12.5}] $yf $ysrc \
+    fgate [expr {$xf + 16.5}] $yf $ysrc \
+    flev [expr {$xc2 - 25.4}] $l1 $l2 \
+    frep [expr {$xc2 - 22.4}] $l1 $l2 \
+    refs [pad xrshr a] [lindex $resbox 1] $l2] {
   trunk $net $x $y1 $y2
 }
 
@@ -573,9 +618,9 @@ foreach {xq d} [list $qa a $qb b] {
 # Resistor bank: each pad's trunk reaches its level in the band below.
 foreach {name end net i} {
     xrshp b outp 0 xrshn b outn 1 xrshp a outps 2 xrshn a outns 3 xrshr a refs 4
-    xrdega1 b wa 5 xrdegb1 b wb 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
+    xrfdio b pfdio 5 xrfeed a pfeed 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
     xrdegb2 b sb2 10 xrshr b vcmref 11 xrmira a vdd 12 xrmirb b vdd 12 xrmira b pma 13
-    xrmirb a pmb 14} {
+    xrmirb a pmb 14 xrfeed b vdd 12} {
   lassign $pads($name) xa ya xb yb
   set x [expr {$end eq "a" ? $xa : $xb}]
   set y [expr {$end eq "a" ? $ya : $yb}]
@@ -583,7 +628,7 @@ foreach {name end net i} {
 }
 set xvss [expr {[lindex $resbox 2] - 0.945}]
 trunk vss $xvss 29.5 $r2
-trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 $r2
+trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 [lindex $levbox 3]
 
 # Cc and Mc. Two trunks between the columns take the outputs down to Cc.
 lassign $cappoints xccp yccp xccn yccn
@@ -619,14 +664,17 @@ foreach {net y x1 x2} [list \
     outps [level 2] [long 0] [pad xrshp a] \
     outns [level 3] [long 1] [pad xrshn a] \
     refs [level 4] [long 2] [pad xrshr a] \
-    wa [level 5] [slot 0] [pad xrdega1 b] \
-    wb [level 6] [slot 9] [pad xrdegb1 b] \
+    pfdio [level 5] [long 8] [pad xrfdio b] \
+    pfeed [level 6] [long 9] [pad xrfeed a] \
     sa1 [level 7] [long 3] [pad xrdega1 a] \
     sa2 [level 8] [long 4] [pad xrdega2 b] \
     sb1 [level 9] [long 5] [pad xrdegb1 a] \
     sb2 [level 10] [long 6] [pad xrdegb2 b] \
     vcmref [level 11] [long 13] [pad xrshr b] \
-    vdd [level 12] [long 7] [pad xrmirb b] \
+    vdd [level 12] [long 7] [pad xrfeed b] \
+    frep $yfrep [expr {$xs + 2.5}] [expr {$xc2 - 22.4}] \
+    fgate $yfgate [expr {$xf + 16.5}] [slot 0] \
+    flev $yflev [expr {$xf + 12.5}] [expr {$xc2 - 25.4}] \
     pma [level 13] [expr {$xc1 - 8}] [pad xrmira b] \
     pmb [level 14] [expr {$xc1 + 8}] [pad xrmirb a] \
     vbp $yvbp [expr {$xc + 10}] [expr {$xc1 - 43.5}] \
