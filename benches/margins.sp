@@ -30,22 +30,27 @@ set devices = ( $devices xcore.xota.xmsinkp.msky130_fd_pr__nfet_01v8 xcore.xota.
 set devices = ( $devices xcore.xota.xmcasnn.msky130_fd_pr__nfet_01v8 xcore.xota.xmcaspp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmcaspn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xota.xmsrcp.msky130_fd_pr__pfet_01v8_lvt xcore.xota.xmsrcn.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmshp.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshn.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmshr.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfcnb.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmfsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmflev.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfrep.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xcmfb.xmfsnk.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfgsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfgdio.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices xcore.xcmfb.xmta1.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmta2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmtb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xcmfb.xmcsa.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmcsb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmmira.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt )
 
+* REFERENCE FEED
+set feed = ( xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfcnb.msky130_fd_pr__nfet_01v8_lvt )
+set feed = ( $feed xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfsrc.msky130_fd_pr__pfet_01v8_lvt )
+set feed = ( $feed xcore.xcmfb.xmflev.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfrep.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfsnk.msky130_fd_pr__nfet_01v8 )
+set feed = ( $feed xcore.xcmfb.xmfgsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfgdio.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices $feed )
+
 * BALANCED AND BOTH PEAKS
 * The servo holds the differential output at 0 and at +/-0.5 V, so each
 * output reaches 0.35 and 0.85 V at a peak. Figures are printed only when
 * the servo met its target at all three points, because a missed target is
-* an operating point other than the one asked for. The vcmref current starts
-* at -1, so a point where it was not read counts as a miss too.
+* an operating point other than the one asked for. The vcmref current and
+* each margin start negative, so a value that was not read counts as a miss
+* too. The feed devices are every device of the reference feed.
 set labels = ( bal hi lo )
 let sat_all = vector(3)
 let tail_all = vector(3)
@@ -53,6 +58,7 @@ let icorrp_all = vector(3)
 let icorrn_all = vector(3)
 let rc_all = vector(3)
 let vcmref_all = vector(3)*0 - 1
+let feed_all = vector(3)
 let misses = 0
 let index = 0
 foreach target 0 0.5 -0.5
@@ -71,7 +77,12 @@ foreach target 0 0.5 -0.5
   let worst = 10
   set worst_device = none
   foreach device $devices
+    let margin = -1000
     let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+    if margin < -100
+      echo "margins: no margin read for $device at $label"
+      let misses = misses + 1
+    end
     if margin < worst
       let worst = margin
       set worst_device = $device
@@ -79,6 +90,19 @@ foreach target 0 0.5 -0.5
   end
   echo "least margin at $label in $worst_device"
   let sat_all[index] = worst*1000
+
+  let worst = 10
+  set worst_device = none
+  foreach device $feed
+    let margin = -1000
+    let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
+    if margin < worst
+      let worst = margin
+      set worst_device = $device
+    end
+  end
+  echo "least feed margin at $label in $worst_device"
+  let feed_all[index] = worst*1000
   let tail_all[index] = abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let icorrp_all[index] = abs(@m.xdut.xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let icorrn_all[index] = abs(@m.xdut.xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
@@ -110,7 +134,8 @@ else
     let icorr_ua = icorrn_all[index]
     let mc_kohm = rc_all[index]
     let vcmref_na = vcmref_all[index]
-    print icorr_ua mc_kohm vcmref_na
+    let feed_margin_mv = feed_all[index]
+    print icorr_ua mc_kohm vcmref_na feed_margin_mv
     let index = index + 1
   end
 end
