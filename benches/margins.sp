@@ -42,6 +42,7 @@ set feed = ( xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky1
 set feed = ( $feed xcore.xcmfb.xmfdio.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfeed.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfsrc.msky130_fd_pr__pfet_01v8_lvt )
 set feed = ( $feed xcore.xcmfb.xmflev.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfrep.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfsnk.msky130_fd_pr__nfet_01v8 )
 set feed = ( $feed xcore.xcmfb.xmfgsrc.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmfgdio.msky130_fd_pr__nfet_01v8_lvt )
+set feed = ( $feed xcore.xcmfb.xmfma.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfmb.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfmsnk.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices $feed )
 
 * BALANCED AND BOTH PEAKS

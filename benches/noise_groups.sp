@@ -81,10 +81,10 @@ foreach dev xmcaspp xmcaspn
   let cascode = cascode + onoise.m.xcore.xota.{$dev}.$pfet^2
 end
 let tail = onoise.m.xcore.xota.xmtail.$pfet^2
-foreach dev xmshp xmshn xmshr xmshc xmfsnk xmsnka xmsnkb xmcsa xmcsb
+foreach dev xmshp xmshn xmshr xmshc xmfsnk xmfmsnk xmsnka xmsnkb xmcsa xmcsb
   let cmfb = cmfb + onoise.m.xcore.xcmfb.{$dev}.$nfet^2
 end
-foreach dev xmfcna xmfcnb xmfgdio
+foreach dev xmfcna xmfcnb xmfgdio xmfma xmfmb
   let cmfb = cmfb + onoise.m.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 foreach dev xmfdio xmfeed xmfsrc xmflev xmfrep xmfgsrc xmta1 xmta2 xma1 xma2 xmtb1 xmtb2 xmb1 xmb2 xmmira xmmirb xmc xm2p xm2n

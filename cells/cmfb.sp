@@ -45,6 +45,14 @@ xmfsnk  frep    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=2 w=12 nf=2 ad=1.74 
 xmfgsrc fgate   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmfgdio fgate   fgate   frep vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
+* MIDPOINT FOLLOWERS
+* The split feed cascode once hung on the pairs' midpoints (wa, wb), and its
+* gate current took out about a quarter of the DDA's 2 MHz common-mode line.
+* This follower pair keeps that load now that the cascodes are held at refs.
+xmfma   vdd     wa      fmid vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmfmb   vdd     wb      fmid vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmfmsnk fmid    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+
 * DDA PAIR A, OUTP AGAINST REFERENCE
 * Split tails with a resistor between the sources: no DC drop at balance,
 * and a linear range of about +/-0.4 V at the gates. The pair is kept at 40/1

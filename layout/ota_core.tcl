@@ -28,6 +28,9 @@ array set size {
   xmfsnk  {nfet_01v8 12 2 2}
   xmfgsrc {pfet_01v8_lvt 7.5 2 1}
   xmfgdio {nfet_01v8_lvt 14 1 2}
+  xmfma   {nfet_01v8_lvt 7 1 1}
+  xmfmb   {nfet_01v8_lvt 7 1 1}
+  xmfmsnk {nfet_01v8 26 8 4}
   xmta1   {pfet_01v8_lvt 128 8 16}
   xmta2   {pfet_01v8_lvt 128 8 16}
   xmtb1   {pfet_01v8_lvt 128 8 16}
@@ -461,10 +464,10 @@ trunk cmg [expr {$xc - 1.5}] $s1 $s2
 # reference mirror and stage-1 mirror on vdd.
 set xc1 150
 set cnbox [group p vss $xc1 0 {
-  shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy}} {ACDB BDCA} {outps refs vss fcopy outns} {vbn} vss 1}
+  shift {{{xmshp vbn vss outps} {xmshn vbn vss outns} {xmshr vbn vss refs} {xmshc vbn vss fcopy} {xmfmsnk vbn vss fmid}} {ACEDB BDECA} {outps refs vss fcopy fmid outns} {vbn} vss 1}
   sink {{{xmsnka vbn vss fa} {xmsnkb vbn vss fb}} {ABBA BAAB ABBA BAAB} {fa vss fb} {vbn} vss 1}
   casc {{{xmcsa vbnc fa ma} {xmcsb vbnc fb cmb}} {AB} {ma fa vss fb cmb} {vbnc} vss}
-  fcn {{{xmfcna fgate fcopy fdiode} {xmfcnb fgate fcopy fdiode} {xmfgdio fgate frep fgate}} {ACB} {fdiode fcopy frep fgate vss} {fgate} vss}
+  fcn {{{xmfcna fgate fcopy fdiode} {xmfcnb fgate fcopy fdiode} {xmfgdio fgate frep fgate} {xmfma wa fmid vdd} {xmfmb wb fmid vdd}} {DACBE} {fdiode fcopy frep fgate fmid vdd vss} {fgate wa wb} vss}
 } box]
 set cpbox [group n vdd $xc1 [expr {[lindex $cnbox 3] + 3.5}] {
   tails {{{xmta1 vbp vdd sa1} {xmta2 vbp vdd sa2} {xmtb1 vbp vdd sb1} {xmtb2 vbp vdd sb2}} {ABCD BADC CDAB DCBA ABCD BADC CDAB DCBA} {sa1 sa2 vdd sb2 sb1} {vbp} vdd 1}
@@ -558,7 +561,7 @@ proc level {i} {return [expr {$::band + $i}]}
 proc slot {i} {return [expr {$::xc1 - 4 + 0.8 * $i}]}
 proc long {i} {return [expr {$::xc1 + 36 + $i}]}
 foreach {net x y1 y2} [list \
-    fgate [slot 0] [lindex $box(fcn) 1] [expr {$yfgate + 0.3}] \
+    wa [slot 0] [lindex $box(fcn) 1] [expr {[level 5] + 0.3}] \
     ma [slot 1] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     cmb [slot 2] [lindex $box(casc) 1] [lindex $box(mirror) 3] \
     fdiode [slot 3] [lindex $box(fcn) 1] [lindex $box(feed) 3] \
@@ -567,7 +570,11 @@ foreach {net x y1 y2} [list \
     fb [slot 6] $c1 [expr {max($yquad + 4.3, [lindex $box(casc) 3])}] \
     fcopy [slot 7] $c1 $c2 \
     vbnc [slot 8] [expr {min([lindex $box(casc) 1], $ycasc - 0.3)}] [lindex $box(casc) 3] \
-    frep [slot 9] [lindex $box(fcn) 1] [expr {$yfrep + 0.3}] \
+    wb [slot 9] [lindex $box(fcn) 1] [expr {[level 6] + 0.3}] \
+    fgate [slot 10] [lindex $box(fcn) 1] [expr {$yfgate + 0.3}] \
+    frep [slot 11] [lindex $box(fcn) 1] [expr {$yfrep + 0.3}] \
+    vdd [slot 4] [lindex $box(fcn) 1] [lindex $box(feed) 1] \
+    fmid [expr {$xc1 - 8.8}] $c1 [lindex $box(fcn) 3] \
     vdd [slot 4] [lindex $box(feed) 1] $p2 \
     pma [expr {$xc1 - 8}] [expr {[level 13] - 0.3}] [lindex $box(mirror) 3] \
     pmb [expr {$xc1 + 8}] [expr {[level 14] - 0.3}] [lindex $box(mirror) 3] \
@@ -582,8 +589,8 @@ foreach {net x y1 y2} [list \
     sb2 [long 6] [expr {$yquad + 7.7}] [lindex $box(tails) 3] \
     vdd [long 7] $p1 [lindex $box(feed) 3] \
     vcmref [long 13] [expr {[level 11] - 0.3}] [lindex $box(feed) 3] \
-    pfdio [long 8] [expr {[level 5] - 0.3}] [lindex $box(feed) 3] \
-    pfeed [long 9] [expr {[level 6] - 0.3}] [lindex $box(feed) 3]] {
+    pfdio [long 8] [expr {[level 15] - 0.3}] [lindex $box(feed) 3] \
+    pfeed [long 9] [expr {[level 16] - 0.3}] [lindex $box(feed) 3]] {
   trunk $net $x $y1 $y2
 }
 
@@ -618,9 +625,9 @@ foreach {xq d} [list $qa a $qb b] {
 # Resistor bank: each pad's trunk reaches its level in the band below.
 foreach {name end net i} {
     xrshp b outp 0 xrshn b outn 1 xrshp a outps 2 xrshn a outns 3 xrshr a refs 4
-    xrfdio b pfdio 5 xrfeed a pfeed 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
+    xrdega1 b wa 5 xrdegb1 b wb 6 xrdega1 a sa1 7 xrdega2 b sa2 8 xrdegb1 a sb1 9
     xrdegb2 b sb2 10 xrshr b vcmref 11 xrmira a vdd 12 xrmirb b vdd 12 xrmira b pma 13
-    xrmirb a pmb 14 xrfeed b vdd 12} {
+    xrmirb a pmb 14 xrfeed b vdd 12 xrfdio b pfdio 15 xrfeed a pfeed 16} {
   lassign $pads($name) xa ya xb yb
   set x [expr {$end eq "a" ? $xa : $xb}]
   set y [expr {$end eq "a" ? $ya : $yb}]
@@ -664,8 +671,10 @@ foreach {net y x1 x2} [list \
     outps [level 2] [long 0] [pad xrshp a] \
     outns [level 3] [long 1] [pad xrshn a] \
     refs [level 4] [long 2] [pad xrshr a] \
-    pfdio [level 5] [long 8] [pad xrfdio b] \
-    pfeed [level 6] [long 9] [pad xrfeed a] \
+    wa [level 5] [slot 0] [pad xrdega1 b] \
+    wb [level 6] [slot 9] [pad xrdegb1 b] \
+    pfdio [level 15] [long 8] [pad xrfdio b] \
+    pfeed [level 16] [long 9] [pad xrfeed a] \
     sa1 [level 7] [long 3] [pad xrdega1 a] \
     sa2 [level 8] [long 4] [pad xrdega2 b] \
     sb1 [level 9] [long 5] [pad xrdegb1 a] \
@@ -673,7 +682,7 @@ foreach {net y x1 x2} [list \
     vcmref [level 11] [long 13] [pad xrshr b] \
     vdd [level 12] [long 7] [pad xrfeed b] \
     frep $yfrep [expr {$xs + 2.5}] [expr {$xc2 - 22.4}] \
-    fgate $yfgate [expr {$xf + 16.5}] [slot 0] \
+    fgate $yfgate [expr {$xf + 16.5}] [slot 10] \
     flev $yflev [expr {$xf + 12.5}] [expr {$xc2 - 25.4}] \
     pma [level 13] [expr {$xc1 - 8}] [pad xrmira b] \
     pmb [level 14] [expr {$xc1 + 8}] [pad xrmirb a] \
