@@ -142,8 +142,8 @@ The first cut was read at a review of its cells, benches, operating points and l
    * - R16
      - vcmref drew 0.26 to 0.34 uA of DC current, 2.6 to 3.4 mV of common mode through a 10 kOhm reference.
      - Risk to cm_error in the modulator.
-     - A copy of the reference sink, held at its Vds by a split cascode, is mirrored back into vcmref by an L = 12 PMOS mirror.
-     - sine vcmref_na, at most 50 nA (row vcmref_current). Met: 43.4 nA at ss_cold. At the skewed crossings it reads 53 nA (sf_cold), listed in the design notes.
+     - A copy of the reference sink is mirrored back into vcmref by a degenerated L = 12 PMOS mirror. The copy's drain is held at refs by a cascode whose gate is built from refs by devices of the same types (design notes, reference feed).
+     - sine vcmref_na, at most 50 nA (row vcmref_current), and margins vcmref_na balanced and at both peaks at the thirteen corners of signoff/schematic.toml (row vcmref_current_dc). Met: 9.2 nA at tt on the extracted core, 22.4 nA at fs_hot on the schematic.
    * - R17
      - vbpc was a fixed 0.25 V drop that did not track Vdsat, and left the PMOS reference 5 mV of margin at ff_hot.
      - Fragile bias.

@@ -86,7 +86,7 @@ The stretch rows (noise and dynamic_range) gate nothing. model_thd, the model's 
 The supply current and the mismatch spread come from the sign-off run named above the figures table, and the area from `make layout`.
 
 - Supply current: 0.73 mA at tt, settled, from the startup bench's transient (whole IP, extracted core).
-- Area: ota_core is 61,200 um2 as drawn by `make layout`. Rin and Cf add two res_high_po of 1.41 x 172.5 um and four MIM units of 21.57 x 21.57 um, and the bias generator about 20 devices. These are delivered as schematics and are not drawn.
+- Area: ota_core is 64,000 um2 as drawn by `make layout`. Rin and Cf add two res_high_po of 1.41 x 172.5 um and four MIM units of 21.57 x 21.57 um, and the bias generator about 20 devices. These are delivered as schematics and are not drawn.
 - Mismatch: the output common-mode error under 20 fixed-seed mismatch samples at tt, untrimmed, ranges from 0.77 to 5.55 mV, with a median of 2.39 mV, a mean of 2.50 mV and a standard deviation of 1.43 mV (extracted core, sine bench).
 
 ## Curves
@@ -120,5 +120,4 @@ The Python model in `model/` takes every parameter from block runs at the same c
 The rows above hold at the three corners of the sign-off. At the crossings of the specification's ranges (`make crossings`, outside CI), these are not met and are listed in signoff/pending:
 
 - At sf_cold (slow N, fast P, 1.62 V, -40 C) the common-mode loop of the extracted core is unstable (-11.9 deg of phase margin at 23 MHz), and the common-mode error reaches 126 mV.
-- The saturation margin falls to -30.7 mV at sf_cold, 10.9 mV at ff_hot with slow passives and 14.2 mV at fs_hot, against 50 mV.
-- The vcmref current reaches 81.3 nA at ss_cold with 1.98 V and 62.1 nA at sf_cold, against 50 nA.
+- The saturation margin falls to -11.3 mV at sf_cold, 10.9 mV at ff_hot with slow passives, 14.2 mV at fs_hot and 39.7 mV at sf at 1.98 V and 85 C, against 50 mV.

@@ -14,7 +14,9 @@ The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from t
 | ota | NMOS cascodes | 32/0.5 each | 50 uA each |
 | ota | PMOS sources and cascodes, pfet_01v8_lvt | 160/2 and 64/0.5 | 55 uA each |
 | cmfb | level shifters, 30 kOhm and nfet sink | 26/8 | 4.6 uA each |
-| cmfb | reference feed, copy sink, split lvt cascode, PMOS mirror | 26/8, 2 x 7/1, 84/12 | 4.7 uA |
+| cmfb | reference feed, copy sink, split lvt cascode, PMOS mirror with 30 kOhm | 26/8, 2 x 14/1, 84/12 | 4.7 uA |
+| cmfb | feed cascode gate, PMOS source, follower and diode, NMOS sink and diode | 30/2, 84/1 and 28/1, 12/2 and 14/1 | 10 uA and 2.5 uA from VDD |
+| cmfb | midpoint followers, lvt, and their sink | 7/1 each, 26/8 | 4.7 uA |
 | cmfb | DDA pairs, pfet_01v8_lvt, well at the source | 40/1 each | 10 uA each |
 | cmfb | DDA split tails, pfet_01v8_lvt | 128/8 each | 10 uA each |
 | cmfb | degeneration, res_high_po_1p41 | 2 x 30 kOhm a pair | |
@@ -48,9 +50,36 @@ The margins bench reads Vds - Vdsat of every MOSFET of bias, ota and cmfb except
 
 The OTA tail keeps 0.23 V over its Vdsat at ss_cold (row tail_margin).
 
+signoff/schematic.toml also runs the margins and noise_groups benches at the six crossings and at four more skews: sf and fs at 1.98 V and 85 C (sf_hot, and fs_hot among the crossings), fs at 1.62 V and -40 C (fs_cold), tt at -40 C (tt_cold) and ff at 1.98 V and -40 C with typical passives (ff_cold). tail_margin, correction_current, noise_groups_sum and vcmref_current_dc hold at all of them. saturation_margin is judged at the nine corners where it holds, and its misses are listed under Crossings.
+
 ## Reference feed
 
-vcmref must draw no DC current, because its source impedance turns a current into common-mode error (R16). The reference shifter's sink is copied by a fourth sink of the same size, and a PMOS mirror feeds the copy's current back into vcmref. These L = 8 and L = 12 devices still move a few percent per volt of Vds. The copy's drain is therefore held near the reference sink's own Vds by an lvt cascode split in two, with its gates on the midpoints of the two degeneration resistors (the pairs' mean source level), whose swings cancel. The row vcmref_current (at most 50 nA, which is 0.5 mV through 10 kOhm) reads 38.3, 43.4 and 36.2 nA at tt, ss_cold and ff_hot. The skewed corners are in the crossings below.
+vcmref must draw no DC current, because its source impedance turns a current into common-mode error (R16). The reference shifter's sink (xmshr) is copied by a fourth sink of the same size (xmshc), and a PMOS mirror feeds the copy's current back into vcmref. Two things set how well the copy holds, and failure 30 measured both:
+
+- The copy's drain must sit at refs, the reference sink's own Vds, because these L = 8 sinks move about 5 percent per volt (0.25 nA/mV at 4.7 uA). A split lvt cascode (xmfcna, xmfcnb) holds it there. Its gate (fgate) is refs lifted by a PMOS follower (xmflev), dropped again by a PMOS diode at the follower's density (xmfrep), and lifted by an NMOS diode at the cascodes' density (xmfgdio). Each step is undone by a device of its own type, so the drain stayed within 20 mV of refs at every corner of signoff/schematic.toml in a diagnostic deck on the schematic, and it does not move with the output swing. The follower takes most of its 10 uA source, so the drift of the vbp family against the vbn family barely changes its density.
+- The mirror's diode sits at its Vsg and its output at VDD - 0.6 V. The lvt PMOS moves 1.3 to 1.8 percent per volt at L = 12, and a longer one does no better. A 30 kOhm resistor in each source (xrfdio, xrfeed) degenerates the mirror about fourfold for 0.14 V of headroom. A cascoded output would remove the error, but its gate would sit at VDD less two Vsg, about 0 V at 1.62 V and -40 C, where no sink can hold its bias current in saturation. A low-voltage cascoded mirror does not fit at fs_hot, where the mirror's Vsg is 0.42 V and its own Vdsat 0.20 V.
+
+The generator's sources take 10 and 2.5 uA from VDD and the midpoint followers (failure 31) 4.7 uA, by design. The supply current row was not rerun after this change.
+
+The margins bench prints the vcmref current (vcmref_na) and the least Vds - Vdsat over the feed's devices (feed_margin_mv), balanced and at both peaks. The table gives the worst of the three points at every corner of signoff/schematic.toml, from `signoff sim signoff/schematic.toml margins` on the schematic, which has the drawn core's operating point.
+
+| corner | vcmref current | feed's least margin | device (point) |
+|---|---|---|---|
+| tt | 9.4 nA | 328 mV | xmfmsnk (balanced) |
+| ss_cold | 4.0 nA | 132 mV | xmfcnb (balanced) |
+| ff_hot | 22.2 nA | 197 mV | xmfrep (balanced) |
+| ss_cold_high | 8.9 nA | 342 mV | xmshc (balanced) |
+| ff_hot_low | 10.8 nA | 196 mV | xmfrep (balanced) |
+| ss_cold_fast_rc | 3.5 nA | 143 mV | xmfcnb (balanced) |
+| ff_hot_slow_rc | 18.3 nA | 191 mV | xmfmsnk (balanced) |
+| sf_cold | 5.6 nA | 90 mV | xmfcna (balanced) |
+| fs_hot | 22.4 nA | 106 mV | xmfmsnk (balanced) |
+| sf_hot | 13.8 nA | 331 mV | xmshc (balanced) |
+| fs_cold | 3.5 nA | 250 mV | xmfmsnk (balanced) |
+| tt_cold | 5.9 nA | 357 mV | xmshc (balanced) |
+| ff_cold | 14.9 nA | 350 mV | xmfmsnk (balanced) |
+
+The row vcmref_current_dc (at most 50 nA) holds these in CI. What remains is the mirror's, which grows with VDD - 0.6 V - Vsg, so it is largest hot at 1.98 V. On the extracted core at tt the sine bench reads 9.2 nA (row vcmref_current, `signoff sim signoff/integrator.toml sine --corner tt --samples 0`), against 38.3 nA before.
 
 ## Common-mode loop
 
@@ -173,9 +202,9 @@ The model follows the transistors within 2.3 dB from 0.4 to 1.3 Vpp. THD rises s
 
 ## Layout
 
-The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks, stage-1 sinks and cascodes and the feed cascodes on vss, then the DDA tails, the feed mirror and the stage-1 mirror on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
+The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks (with the midpoint followers' sink), stage-1 sinks and cascodes, the feed cascodes and the feed gate's sink on vss, then the DDA tails, the feed mirror, the stage-1 mirror and the feed gate's two sources on vdd. The feed gate's follower and diode sit in their own well at flev above the resistor bank. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
 
-`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 61,200 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 6.7 pF of wiring in all.
+`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 64,000 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 7.3 pF of wiring in all.
 
 What the extraction cost, row by row (worst corner, schematic against extracted):
 
@@ -245,9 +274,12 @@ Each entry gives what was seen, its cause and the fix.
 28. The model's Norton current was first a Chebyshev series of degree 10. It gave the closest THD agreement at 1.0 Vpp (-0.23 dB at tt), but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, because it smeared the gain's knee near the swing's edge over the whole range. The series is now of degree 24, where the fit has converged (0.031 percent at worst), and the bench stops above 0.1 percent of misfit.
 29. A signoff run of ota_core.toml failed with no layout file, because `make model-sweeps`, started beside it, runs `make layout`, which removes build/layout before it draws again. Nothing was wrong with the core, and the rerun passed. make targets that depend on layout must not run beside a sign-off run, since the layout script writes into build/layout itself.
 
+30. The vcmref current reached 81 nA at ss_cold_high and 62 nA at sf_cold, and with the outputs held at the peaks it read 54 nA even at tt (102 nA at ss_cold_high), which the sine bench's average over a period had hidden. Reading the copy's and the mirror's currents at each operating point (a diagnostic deck on the schematic) split it into two parts. The mirror's Vsd difference gave 15 to 70 nA, growing with VDD. The copy's drain came from the pairs' Vsg less the cascode's Vgs, so it sat 0.23 V below refs at fs_hot and 0.18 V above it at sf_cold, and it rose 70 mV at the peaks, where the two cascode halves follow the higher midpoint. That gave -67 to +63 nA. The cascode gate is now built from refs in same-type steps and the mirror is degenerated (see the reference feed). The current reads 22.4 nA at worst (fs_hot), and the feed keeps at least 90 mV of margin (sf_cold), where its cascodes had -31 mV. Two cascoded mirrors were tried first and dropped, for the headroom given in the reference feed.
+31. With the feed cascodes off the midpoints, the 2 MHz common-mode line of the extracted core rose from 0.35 to 0.56 mV at tt, over the 0.5 mV row (0.19 to 0.26 mV on the schematic). The split cascode had worked as a follower pair on wa and wb. Its common source follows the higher midpoint and so carries a rectified copy of the swing, which its gates and, in the layout, about 7 fF to fb and 9 fF to outns fed back as a 2 MHz current against the DDA's own line. With its gates held at a DC level, the old extracted netlist read 0.58 mV. A follower pair on the midpoints (xmfma, xmfmb) with an L = 8 sink in the shifter rows now keeps that load, and the line reads 0.352 mV extracted at tt (`signoff sim signoff/integrator.toml sine --corner tt --samples 0`). A sink at L = 2 left 0.54 mV, and four times wider followers moved it by 0.01 mV. The margin still rests on the follower node's coupling in the layout (13 fF to outns, 14 fF to fcopy), so a redraw near the shifter rows must be checked against this row. The same run reads cm_error 1.05 mV against 0.95 mV before.
+
 ## Crossings
 
-`make crossings` runs every integrator bench on the extracted core, and the margins and noise_groups benches on the schematic, at six crossings: ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot), with typical passives. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
+`make crossings` runs every integrator bench on the extracted core at six crossings, and the margins and noise_groups benches on the schematic at the same six and the four skews of signoff/schematic.toml. The crossings are ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot), with typical passives. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
 
 | crossing | cm_error | cm_phase_margin | dm_phase_margin | thd | startup | vcmref_current | saturation_margin |
 |---|---|---|---|---|---|---|---|
@@ -260,8 +292,9 @@ Each entry gives what was seen, its cause and the fix.
 
 The binding rows hold at the four crossings of process, supply, temperature and passives. The unity-gain frequency moves with the passives (1.51 to 2.73 MHz), as the rows that hold it only at tt expect. What misses, each listed in signoff/pending:
 
-- sf_cold: the common-mode loop is unstable on the extracted core (failure 25), and with it cm_error, thd, sine_amplitude, dm_mean and startup. The feed cascodes (xmfcna, xmfcnb) leave saturation at the peaks and the Mc replica sink (xmnv) at balance.
-- ss_cold_high: the vcmref current reads 81 nA against 50 nA, because the feed copy's Vds follows the supply.
-- ff_hot_slow_rc: the saturation margin is 10.9 mV (xmp1 at balance, the NMOS cascodes at the peaks), because the high resistors lift the folding nodes, which sit at iref times the bias resistor.
-- fs_hot: the stage-1 mirror output (xmmirb) keeps 14 mV of margin, because cmb rises toward VDD where stage 2 is slow.
-- sf_cold: the vcmref current reads 62 nA.
+- sf_cold: the common-mode loop is unstable on the extracted core (failure 25), and with it cm_error, thd, sine_amplitude, dm_mean and startup. The Mc replica sink (xmnv) leaves saturation at balance (-11.3 mV), and the DDA tails keep 45.8 mV at the peaks.
+- ff_hot_slow_rc: the saturation margin is 10.9 mV (the NMOS cascodes at the peaks), because the high resistors lift the folding nodes, which sit at iref times the bias resistor.
+- fs_hot: the stage-1 mirror output (xmmirb) keeps 14 mV of margin, because cmb rises toward VDD where stage 2 is slow, and the NMOS cascodes keep 38.8 mV at the peaks.
+- sf_hot (one of the four skews): the NMOS cascodes keep 39.7 mV at the peaks.
+
+The vcmref_current and saturation_margin columns above are from before failure 30. The margins figures in this list come from `signoff sim signoff/schematic.toml margins`, and the vcmref current now holds at every crossing (see the reference feed).
