@@ -22,16 +22,45 @@ xcbn    outns   outn    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * REFERENCE FEED
 * A copy of the reference sink, mirrored back into vcmref, so vcmref draws no
-* DC current through its source impedance. These devices move 3 to 5 percent
-* per volt of Vds. The copy's drain is therefore held near the reference
-* sink's Vds by a cascode split in two, gates on the midpoints of the two
-* pairs (refs plus a Vsg), whose swings cancel. The PMOS mirror is L = 12
-* because its output sits 0.2 to 0.9 V below its diode.
+* DC current through its source impedance. The copy's drain must sit at the
+* reference sink's Vds (refs), since these L = 8 sinks move about 5 percent
+* per volt. It is held there by the cascodes, whose gate is refs lifted by a
+* PMOS follower, dropped by an equal PMOS diode and lifted again by an NMOS
+* diode at the cascodes' density, so no NMOS Vgs is set against a PMOS Vsg.
 xmshc   fcopy   vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-xmfcna  fdiode  wa      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmfcnb  fdiode  wb      fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmfdio  fdiode  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
-xmfeed  vcmref  fdiode  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xmfcna  fdiode  fgate   fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmfcnb  fdiode  fgate   fcopy vss sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* FEED MIRROR
+* The diode sits at its Vsg and the output at VDD - 0.6 V, and even at L = 12
+* these devices move 1.3 to 1.8 percent per volt. The 30 kOhm resistors
+* degenerate the mirror about fourfold. A cascoded output does not fit: its
+* gate would sit at VDD less two Vsg, which is near 0 V at 1.62 V and -40 C.
+xrfdio  vdd     pfdio   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
+xmfdio  fdiode  fdiode  pfdio vdd sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xrfeed  vdd     pfeed   vss  sky130_fd_pr__res_high_po_1p41 l=128.79
+xmfeed  vcmref  fdiode  pfeed vdd sky130_fd_pr__pfet_01v8_lvt l=12 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+
+* CASCODE GATE
+* flev is refs plus a Vsg, and frep is flev less the Vsg of a diode at the
+* follower's density, a copy of refs that can take current. The follower
+* carries three quarters of the 10 uA source, so the vbp and vbn currents,
+* which drift apart by 10 percent over corners, barely move its density.
+* Both PMOS keep their well at flev. The NMOS diode matches a cascode half.
+xmfsrc  flev    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmflev  vss     refs    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=84 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.06
+xmfrep  frep    frep    flev flev sky130_fd_pr__pfet_01v8_lvt l=1 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmfsnk  frep    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=2 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmfgsrc fgate   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmfgdio fgate   fgate   frep vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* MIDPOINT FOLLOWERS
+* The split feed cascode once hung on the pairs' midpoints (wa, wb), and its
+* gate current took out about a quarter of the DDA's 2 MHz common-mode line.
+* This follower pair keeps that load now that the cascodes are held at refs.
+xmfma   vdd     wa      fmid vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmfmb   vdd     wb      fmid vss  sky130_fd_pr__nfet_01v8_lvt l=1 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmfmsnk fmid    vbn     vss  vss  sky130_fd_pr__nfet_01v8 l=8 w=26 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 
 * DDA PAIR A, OUTP AGAINST REFERENCE
 * Split tails with a resistor between the sources: no DC drop at balance,
@@ -86,7 +115,7 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=44 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 8 to 13 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=44 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 ; 8 to 13 kOhm
 
 * STAGE 2
 * Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a
