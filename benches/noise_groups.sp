@@ -93,11 +93,14 @@ end
 foreach dev xrshp xrshn xrshr xrfdio xrfeed xrdega1 xrdega2 xrdegb1 xrdegb2 xrmira xrmirb
   let cmfb = cmfb + onoise_r.xcore.xcmfb.{$dev}.x0.rbody^2 + onoise_r.xcore.xcmfb.{$dev}.x0.rhead^2
 end
-foreach dev xmnb xmnx xmny xmnc0 xmn0 xmnv
+foreach dev xmnb xmnx xmny xmnc0 xmn0 xmcs xmck xmcv
   let bias = bias + onoise.m.xbias.{$dev}.$nfet^2
 end
-foreach dev xmp0 xmpb xmp1 xmpc1 xmpr2 xmprc
+foreach dev xmp0 xmpb xmp1 xmpc1 xmcm xmcp xmcr xmcq
   let bias = bias + onoise.m.xbias.{$dev}.$pfet^2
+end
+foreach dev xmcf xmcd
+  let bias = bias + onoise.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 foreach dev xrb xrfc xrx xry xrfn
   let bias = bias + onoise_r.xbias.{$dev}.x0.rbody^2 + onoise_r.xbias.{$dev}.x0.rhead^2

@@ -115,7 +115,7 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=44 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 ; 8 to 13 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 9 to 14 kOhm
 
 * STAGE 2
 * Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a

@@ -45,7 +45,7 @@ array set size {
   xmcsb   {nfet_01v8 2.5 0.5 1}
   xmmira  {pfet_01v8_lvt 8 2 1}
   xmmirb  {pfet_01v8_lvt 8 2 1}
-  xmc     {pfet_01v8_lvt 44 0.5 8}
+  xmc     {pfet_01v8_lvt 40 0.5 8}
   xm2p    {pfet_01v8_lvt 18 0.5 2}
   xm2n    {pfet_01v8_lvt 18 0.5 2}
 

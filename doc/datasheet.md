@@ -2,7 +2,7 @@
 
 The IP is the first integrator of a continuous-time delta-sigma modulator on SKY130, built from 1.8 V devices only. A fully differential folded-cascode OTA (pfet_01v8_lvt input pair, PMOS sources, NMOS cascode sink) is closed around two res_high_po input resistors (40 kOhm) and two cap_mim_m3_1 feedback capacitors (1.88 pF), for a unity-gain frequency of 2.0 MHz. The output common mode is held at the reference by a two-stage DDA loop. Its first stage is bridged by a transistor and capacitor (Mc and Cc), which add a zero and a pole, so the loop behaves as a single stage at high frequency and stays stable with the output pole very low.
 
-The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.060 mm2. The bias generator and the passives are delivered as schematics.
+The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.062 mm2. The bias generator and the passives are delivered as schematics.
 
 Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the three corners of the sign-off and at six process skews and cold corners (sf and fs at -40 C and 1.62 V and at 85 C and 1.98 V, tt at -40 C, ff at -40 C and 1.98 V, with high passives cold and low passives hot). Above its crossover the common-mode loop sits on a shelf 6 to 11 dB below 0 dB, whose height follows stage 2's gm times Rc. Mc's gate replica holds Rc within about 20 percent over corners, and a 0.2 pF bypass across each output shifter keeps the phase on the shelf.
 
@@ -88,7 +88,7 @@ The stretch rows (noise and dynamic_range) gate nothing. model_thd, the model's 
 The supply current and the mismatch spread come from the sign-off run named above the figures table, and the area from `make layout`.
 
 - Supply current: 0.73 mA at tt, settled, from the startup bench's transient (whole IP, extracted core).
-- Area: ota_core is 64,000 um2 as drawn by `make layout`. Rin and Cf add two res_high_po of 1.41 x 172.5 um and four MIM units of 21.57 x 21.57 um, and the bias generator about 20 devices. These are delivered as schematics and are not drawn.
+- Area: ota_core is 62,269 um2 as drawn by `make layout`. Rin and Cf add two res_high_po of 1.41 x 172.5 um and four MIM units of 21.57 x 21.57 um, and the bias generator about 20 devices. These are delivered as schematics and are not drawn.
 - Mismatch: the output common-mode error under 20 fixed-seed mismatch samples at tt, untrimmed, ranges from 0.77 to 5.55 mV, with a median of 2.39 mV, a mean of 2.50 mV and a standard deviation of 1.43 mV (extracted core, sine bench).
 
 ## Curves

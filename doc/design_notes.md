@@ -296,7 +296,7 @@ The schematic figures have no wire-load estimates, since the block that held the
 - The common-mode crossover is 3 to 4 MHz, not 5 to 15 MHz.
 - The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
 - The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
-- The core is 0.060 mm2, not 0.05 mm2.
+- The core is 0.062 mm2, not 0.05 mm2.
 - The sine bench starts its slow pole at rest and measures the last two of five periods.
 - Mc's gate replica sits in the bias block and sees cmg through a follower, so bias gains a cmg port. The plan's replica copied cmg from a stage-2 diode (R25).
 - Rc is held nearly flat over corners rather than lowest where stage 2 is strongest, and a 0.2 pF bypass across each output shifter widens the window instead (common-mode loop section). Mc is 44/0.5, eight times the plan's width.
