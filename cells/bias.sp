@@ -40,7 +40,7 @@ xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filte
 * a long xmcq) at a fixed current. xmcr works in triode at 10 to 15 mV of Vsd,
 * as Mc does at none, so the two share the short-channel effects that made a
 * diode replica at full Vsd put Rc highest where stage 2 is strongest. Rc
-* stays within about 20 percent over corners and skews. The copy of cmg comes
+* stays within 8.4 to 12.4 kOhm over corners and skews. The copy of cmg comes
 * from a unity-gain follower, so no DC current is drawn from cmg, and the
 * sink on the mirror's diode side matches the replica's, so both halves of
 * the follower carry the same current.

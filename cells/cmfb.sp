@@ -111,7 +111,7 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
 * Above the crossover the loop sits on a shelf near -10 dB whose height
 * follows stage 2's gm times Rc, and its gain margin is set there. Mc's gate
-* replica in bias holds Rc within about 20 percent over corners, and Mc is
+* replica in bias holds Rc within 8.4 to 12.4 kOhm over corners, and Mc is
 * wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

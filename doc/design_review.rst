@@ -173,8 +173,8 @@ The drawn and extracted core, the model and the datasheet were read as at a desi
    * - R19
      - Above its crossover the common-mode loop sat on a shelf near 0 dB. Its gain margin was 4.4 to 5.8 dB at ss_cold, and at the sf_cold skew the shelf rose above 0 dB and the loop oscillated. The shelf follows stage 2's gm times Rc, and Rc spread 2:1, highest where stage 2 is strongest.
      - Blocks the IP at a process skew.
-     - Mc's gate comes from a self-cascode replica below a follower copy of cmg, which holds Rc within 8.5 to 12.6 kOhm, Mc is 44/0.5, and a 0.2 pF MIM across each output shifter lifts the phase on the shelf. The law was chosen from a measured sweep of Mc's width (design notes, common-mode loop).
-     - cmloop gm_db and pm_deg at every corner (rows cm_gain_margin and cm_phase_margin) and at six skews and cold corners (signoff/skews.toml). Met: 12.7 dB at ss_cold and 61.4 deg at ff_hot, 11.7 dB at sf_cold and 57.5 deg at sf_hot (`signoff sim` of cmloop at this revision). The planted fault follower_on_bias_line is caught by cm_gain_margin.
+     - Mc's gate comes from a self-cascode replica below a follower copy of cmg, which holds Rc within 8.4 to 12.4 kOhm, Mc is 40/0.5, and a 0.2 pF MIM across each output shifter lifts the phase on the shelf. The law was chosen from a measured sweep of Mc's width (design notes, common-mode loop).
+     - cmloop gm_db and pm_deg at every corner (rows cm_gain_margin and cm_phase_margin) and at six skews and cold corners (signoff/skews.toml). Met: 13.0 dB at ss_cold and 60.6 deg at ff_hot, 12.0 dB at sf_cold and 57.5 deg at sf_hot (`signoff sim` of cmloop at this revision). The planted fault follower_on_bias_line is caught by cm_gain_margin.
    * - R20
      - The model's common-mode error predicts neither the 2 MHz line nor the static error (0.12 against 0.35 mV at tt).
      - Wrong figure.

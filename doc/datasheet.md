@@ -4,7 +4,7 @@ The IP is the first integrator of a continuous-time delta-sigma modulator on SKY
 
 The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.062 mm2. The bias generator and the passives are delivered as schematics.
 
-Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the three corners of the sign-off and at six process skews and cold corners (sf and fs at -40 C and 1.62 V and at 85 C and 1.98 V, tt at -40 C, ff at -40 C and 1.98 V, with high passives cold and low passives hot). Above its crossover the common-mode loop sits on a shelf 6 to 11 dB below 0 dB, whose height follows stage 2's gm times Rc. Mc's gate replica holds Rc within about 20 percent over corners, and a 0.2 pF bypass across each output shifter keeps the phase on the shelf.
+Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the three corners of the sign-off and at six process skews and cold corners (sf and fs at -40 C and 1.62 V and at 85 C and 1.98 V, tt at -40 C, ff at -40 C and 1.98 V, with high passives cold and low passives hot). Above its crossover the common-mode loop sits on a shelf 6 to 11 dB below 0 dB, whose height follows stage 2's gm times Rc. Mc's gate replica holds Rc within 8.4 to 12.4 kOhm over corners and skews, and a 0.2 pF bypass across each output shifter keeps the phase on the shelf.
 
 ## Pins
 

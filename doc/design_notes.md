@@ -23,7 +23,7 @@ The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from t
 | cmfb | stage-1 sinks, nfet_01v8 | 124/8 each | 22 uA each |
 | cmfb | stage-1 mirror, pfet_01v8_lvt with 20 kOhm | 8/2 each | 2.2 uA each |
 | cmfb | Cc, cap_mim_m3_1 | 22.2 x 22.2 | 1.0 pF each |
-| cmfb | Mc, pfet_01v8_lvt in triode | 44/0.5 | 11 kOhm |
+| cmfb | Mc, pfet_01v8_lvt in triode | 40/0.5 | 11 kOhm |
 | cmfb | shifter bypass, cap_mim_m3_1 | 10 x 10 | 0.2 pF each |
 | bias | cmg follower, nfet_01v8_lvt pair and pfet_01v8_lvt mirror | 10/2 and 56/4 | 10 uA a side |
 | bias | Mc gate replica, pfet_01v8_lvt self-cascode | 80/0.5 over 160/2 | 1.5 uA |
@@ -39,7 +39,7 @@ iref enters a single NMOS diode stacked on a 20 kOhm res_high_po. The pin sits a
 
 Two copies of the input leg (same device and resistor, gate on vbnc) each carry iref without any feedback, and the generator needs no start-up circuit. One feeds the PMOS reference xmp0, a plain diode at the sources' density. Its Vsd is its Vsg rather than the sources' 0.3 V, so every PMOS current sits a few percent low, and the NMOS family, fed by the cascoded copy xmp1, follows by the same ratio. The other feeds the PMOS cascode gate, a diode (1/0.5) at twenty times the cascodes' density. The sources keep Vsg(xmpb) - Vsg(cascode) of Vsd, which grows with their Vdsat over corners (R17). The correction current now stays within 36.7 to 37.5 uA over the three corners, against 33.3 to 40.1 uA in the first cut.
 
-Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower (an lvt NMOS pair with a PMOS mirror, 20 uA) copies cmg onto cx without drawing current from it, and a self-cascode (xmcr, 80/0.5, over xmcq, 160/2) carries 1.5 uA from cx down to vmc. xmcr runs in triode at 10 to 15 mV of Vsd, as Mc does at none, so the two share their short-channel effects. A sink on the mirror's diode side matches the replica's current, so both halves of the follower carry the same current, and cx sits within 2.1 mV of cmg at every corner and skew (margins bench on the schematic). The bias block gains a cmg port for it, which the top ties to the joined cmb/cmg net and the loop benches tie to the stage-2 side of their break.
+Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower (an lvt NMOS pair with a PMOS mirror, 20 uA) copies cmg onto cx without drawing current from it, and a self-cascode (xmcr, 80/0.5, over xmcq, 160/2) carries 1.5 uA from cx down to vmc. xmcr runs in triode at 10 to 15 mV of Vsd, as Mc does at none, so the two share their short-channel effects. A sink on the mirror's diode side matches the replica's current, so both halves of the follower carry the same current, and cx sits within 2.1 mV of cmg at every corner and skew (margins bench on the schematic). Every device of the follower and the replica keeps at least 62 mV over its Vdsat at sf_cold (1.62 V, -40 C), where vmc sits at 0.14 V, and at least 74 mV at ss_cold, fs_hot, ff_hot and sf_hot (the margins bench with these devices read out, at this revision). The bias block gains a cmg port for it, which the top ties to the joined cmb/cmg net and the loop benches tie to the stage-2 side of their break.
 
 ## Saturation margins
 
@@ -86,23 +86,23 @@ The row vcmref_current_dc (at most 50 nA) holds these in CI. What remains is the
 
 ## Common-mode loop
 
-Stage 1 has Gm1 = 4 Gm_pair, about 56 uS into cmb at tt, with Gm_pair = 1/(Rs + 2/gm) for each degenerated pair at 10 uA (Rs = 60 kOhm, gm from the margins bench). Mc (44/0.5) gives Rc of 8.5 to 12.6 kOhm, so k = 1 + Gm1 Rc/2 stays between 1.22 and 1.39. Above the crossover the next stage's input resistors make the outputs' common-mode load resistive, and the loop sits on a shelf whose height follows stage 2's gm times Rc. Its gain margin is set on that shelf, where the phase reaches -180 deg at 12 to 39 MHz. A 0.2 pF MIM across each output shifter (xcbp, xcbn) moves that crossing up, because the 30 kOhm shifters and the DDA gates otherwise put a pole near 20 MHz.
+Stage 1 has Gm1 = 4 Gm_pair, about 56 uS into cmb at tt, with Gm_pair = 1/(Rs + 2/gm) for each degenerated pair at 10 uA (Rs = 60 kOhm, gm from the margins bench). Mc (40/0.5, eight fingers) gives Rc of 8.4 to 12.4 kOhm, so k = 1 + Gm1 Rc/2 stays between 1.22 and 1.38. Above the crossover the next stage's input resistors make the outputs' common-mode load resistive, and the loop sits on a shelf whose height follows stage 2's gm times Rc. Its gain margin is set on that shelf, where the phase reaches -180 deg at 12 to 39 MHz. A 0.2 pF MIM across each output shifter (xcbp, xcbn) moves that crossing up, because the 30 kOhm shifters and the DDA gates otherwise put a pole near 20 MHz.
 
 The loop on the extracted core, worst of balanced and both peaks, from `signoff sim signoff/integrator.toml cmloop` and `signoff sim signoff/skews.toml cmloop` on this revision. Rc and stage 2's gm come from the margins bench on the schematic, and the shelf is |T| at 10 MHz at balance. The skews take high passives cold and low passives hot.
 
 | corner | Rc | stage 2 gm | Gm1 | Gm1 Rc/2 | gm2 Rc | shelf | phase margin | gain margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.0 kOhm | 344 uS | 56 uS | 0.31 | 3.79 | -8.1 dB | 77.2 deg at 2.9 MHz | 14.5 dB at 21 MHz |
-| ss_cold | 11.9 kOhm | 432 uS | 53 uS | 0.32 | 5.15 | -6.4 dB | 90.6 deg at 2.8 MHz | 12.7 dB at 32 MHz |
-| ff_hot | 10.4 kOhm | 300 uS | 60 uS | 0.31 | 3.11 | -10.4 dB | 61.4 deg at 3.1 MHz | 13.9 dB at 14 MHz |
-| sf_cold | 12.1 kOhm | 413 uS | 53 uS | 0.32 | 5.00 | -5.9 dB | 92.5 deg at 3.0 MHz | 11.7 dB at 32 MHz |
-| fs_cold | 9.0 kOhm | 392 uS | 52 uS | 0.24 | 3.54 | -9.1 dB | 82.5 deg at 2.5 MHz | 17.7 dB at 37 MHz |
-| sf_hot | 12.6 kOhm | 314 uS | 61 uS | 0.39 | 3.97 | -10.7 dB | 57.5 deg at 3.2 MHz | 12.9 dB at 12 MHz |
-| fs_hot | 10.5 kOhm | 308 uS | 60 uS | 0.32 | 3.24 | -11.2 dB | 59.5 deg at 2.9 MHz | 14.0 dB at 13 MHz |
-| tt_cold | 9.9 kOhm | 390 uS | 53 uS | 0.26 | 3.87 | -7.8 dB | 86.5 deg at 2.6 MHz | 15.3 dB at 36 MHz |
-| ff_cold | 8.5 kOhm | 356 uS | 53 uS | 0.22 | 3.01 | -9.0 dB | 83.2 deg at 2.5 MHz | 17.5 dB at 39 MHz |
+| tt | 10.9 kOhm | 343 uS | 56 uS | 0.31 | 3.75 | -8.3 dB | 76.9 deg at 2.9 MHz | 15.0 dB at 21 MHz |
+| ss_cold | 12.0 kOhm | 431 uS | 53 uS | 0.32 | 5.16 | -6.4 dB | 90.9 deg at 2.8 MHz | 13.0 dB at 33 MHz |
+| ff_hot | 10.2 kOhm | 299 uS | 60 uS | 0.31 | 3.04 | -10.7 dB | 60.6 deg at 3.1 MHz | 14.2 dB at 13 MHz |
+| sf_cold | 12.2 kOhm | 412 uS | 53 uS | 0.32 | 5.02 | -5.8 dB | 93.4 deg at 3.0 MHz | 12.0 dB at 33 MHz |
+| fs_cold | 9.0 kOhm | 391 uS | 52 uS | 0.23 | 3.51 | -9.5 dB | 81.8 deg at 2.5 MHz | 18.8 dB at 40 MHz |
+| sf_hot | 12.4 kOhm | 313 uS | 61 uS | 0.38 | 3.89 | -10.8 dB | 57.5 deg at 3.1 MHz | 12.9 dB at 12 MHz |
+| fs_hot | 10.3 kOhm | 307 uS | 60 uS | 0.31 | 3.17 | -11.5 dB | 59.2 deg at 2.9 MHz | 14.1 dB at 12 MHz |
+| tt_cold | 9.9 kOhm | 389 uS | 53 uS | 0.26 | 3.87 | -7.9 dB | 86.4 deg at 2.6 MHz | 15.9 dB at 36 MHz |
+| ff_cold | 8.4 kOhm | 355 uS | 53 uS | 0.22 | 2.99 | -9.4 dB | 82.7 deg at 2.5 MHz | 18.8 dB at 42 MHz |
 
-The least gain margin is 11.7 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew.
+The least gain margin is 12.0 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg, so 2.0 dB and 2.5 deg are kept for mismatch and a later re-extraction. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew. The shifter bypass and the lower Rc raise the 2 MHz line at tt from 0.35 to 0.48 mV (row cm_line_2f, 0.5 mV), which is what bounds Rc from below at tt.
 
 ### Choosing Rc
 
@@ -131,7 +131,7 @@ Three replicas were tried on the schematic (Rc at sf_cold over Rc at ff_hot, wit
 | PMOS diode at 0.08 uA/sq, L = 0.5 | 1.49 | 0.15 V |
 | self-cascode, 80/0.5 over 160/2, 1.5 uA (kept) | 1.17 | 0.14 V |
 
-A diode replica runs at its full Vsg of Vsd while Mc sits at none, and at L = 0.5 drain-induced barrier lowering then gives the diode more current cold than Mc gets at the same gate drive, so Rc rose cold. Longer devices cure that but need an Mc of 140 to 210 um. The self-cascode's upper device works at Mc's own few millivolts. At 1.62 V and -40 C cmg sits only about 0.15 V above the pfet_01v8_lvt threshold, which is why Mc is 44 um wide. No replica gave the falling Rc that the window asked for, so the window was widened instead: the shifter bypass adds 3 to 4 dB of gain margin cold and costs no phase margin, and with it a flat Rc of about 11 kOhm holds both margins. Cc stays 1.0 pF. A 1.5 pF Cc also widened the window, but it raised the 2 MHz line to 0.64 mV at tt (failure 32).
+A diode replica runs at its full Vsg of Vsd while Mc sits at none, and at L = 0.5 drain-induced barrier lowering then gives the diode more current cold than Mc gets at the same gate drive, so Rc rose cold. Longer devices cure that but need an Mc of 140 to 210 um. The self-cascode's upper device works at Mc's own few millivolts. At 1.62 V and -40 C cmg sits only about 0.15 V above the pfet_01v8_lvt threshold, which is why Mc is 40 um wide. No replica gave the falling Rc that the window asked for, so the window was widened instead: the shifter bypass adds 3 to 4 dB of gain margin cold and costs no phase margin, and with it a flat Rc of about 11 kOhm holds both margins. Cc stays 1.0 pF. A 1.5 pF Cc also widened the window, but it raised the 2 MHz line to 0.64 mV at tt (failure 32).
 
 ## Mismatch shares of the common-mode error
 
@@ -299,7 +299,7 @@ The schematic figures have no wire-load estimates, since the block that held the
 - The core is 0.062 mm2, not 0.05 mm2.
 - The sine bench starts its slow pole at rest and measures the last two of five periods.
 - Mc's gate replica sits in the bias block and sees cmg through a follower, so bias gains a cmg port. The plan's replica copied cmg from a stage-2 diode (R25).
-- Rc is held nearly flat over corners rather than lowest where stage 2 is strongest, and a 0.2 pF bypass across each output shifter widens the window instead (common-mode loop section). Mc is 44/0.5, eight times the plan's width.
+- Rc is held nearly flat over corners rather than lowest where stage 2 is strongest, and a 0.2 pF bypass across each output shifter widens the window instead (common-mode loop section). Mc is 40/0.5, more than seven times the plan's width.
 
 ## Design failures
 
@@ -330,7 +330,7 @@ Each entry gives what was seen, its cause and the fix.
 23. Drawn, the 2 MHz common-mode line rose from 0.35 to 1.15 mV at tt, over the 0.5 mV row. The extraction puts about 160 fF on each DDA source (the four wells, tail drains and wiring). The 1 MHz current through it crosses the pair's own nonlinearity into a 2 MHz current that the two pairs add. Removing only the caps of the source nodes from the extracted netlist gave 0.29 mV. The DDA tails went from 5 to 10 uA, since the line falls with the square of the tail current, and the line reads 0.35 mV extracted.
 24. The sine and startup benches probed the tail node as v(xdut.xcore.xota.cs). In the extracted core that net is xota_cs, and signoff maps only one level of hierarchy, so the probe failed. The tail margin is judged by the margins bench on the schematic, and the probes were removed.
 
-25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. The cause is the shelf: its height follows stage 2's gm times Rc, and the Mc gate replica put Rc highest (26.4 kOhm) where stage 2 is strongest, so gm2 Rc reached 11 at sf_cold against 4.1 at ff_hot. Mc's gate now comes from a self-cascode below a follower copy of cmg, which holds Rc within 8.5 to 12.6 kOhm, and a 0.2 pF bypass across each output shifter lifts the phase on the shelf. sf_cold keeps 11.7 dB of gain margin and 92.5 deg with high passives (common-mode loop section).
+25. At the sf_cold crossing (slow N, fast P, -40 C, 1.62 V) the common-mode loop of the extracted core is unstable: phase margin -12 deg at a 23 MHz crossover, and the sine bench reads 126 mV of common-mode error. On the schematic the same corner keeps 91 deg, with a 10.7 MHz crossover. Above a few MHz the next stage's input resistors make the outputs' common-mode load resistive (20 kOhm into the 4 pF of its virtual ground), so the loop gain flattens near 0 dB from about 5 to 20 MHz, and stage 2's gm, highest at fast P and cold, lifts that shelf above 0 dB. One attempt, stage 2 at L = 1 (W/L 9) for less gm, moved cmg down and left ss_cold unstable and out of saturation, and was backed out. The cause is the shelf: its height follows stage 2's gm times Rc, and the Mc gate replica put Rc highest (26.4 kOhm) where stage 2 is strongest, so gm2 Rc reached 11 at sf_cold against 4.1 at ff_hot. Mc's gate now comes from a self-cascode below a follower copy of cmg, which holds Rc within 8.4 to 12.4 kOhm, and a 0.2 pF bypass across each output shifter lifts the phase on the shelf. sf_cold keeps 12.0 dB of gain margin and 93.4 deg with high passives (common-mode loop section).
 
 26. The model's static transfer was first a DC sweep of the gate voltage, with the outputs forced and then into a resistor. ngspice fell back to gmin stepping at every point of the extracted core, and 282 points took 16 minutes. A slow gate triangle in a transient (down, up and down, 20 us a branch) gives the static curve in 86 s of CPU at a 10 ns step (about 50 s at the 20 ns step now used, which moves the model THD by 0.001 dB), once the rising and falling branches are averaged, which cancels the output capacitance's lag.
 27. Under the planted fault the transfer into 160 kOhm reached only +/-0.70 V, and the model bench stopped, because it asked for +/-0.8 V. The bench now fits the range that both transfers cover, up to 0.8 V, and stops only below 0.6 V, the sine's peak with room for its harmonics. The triangle into 160 kOhm was widened from 10 to 15 mV.
