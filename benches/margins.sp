@@ -142,7 +142,7 @@ else
     let vcmref_na = vcmref_all[index]
     let feed_margin_mv = feed_all[index]
     let gm2_us = gm2_all[index]
-    print icorr_ua mc_kohm gm2_us vcmref_na feed_margin_mv
+    print icorr_ua mc_kohm vcmref_na feed_margin_mv gm2_us
     let index = index + 1
   end
 end

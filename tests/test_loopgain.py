@@ -190,9 +190,13 @@ def test_shelf_above_0db_gives_negative_margin(simulate, capsys):
     assert result["pm_deg"] < 0
 
 
-def test_unstable_three_poles_is_refused(simulate):
-    # Above a0 of 16, |T| falls through 0 dB only after the -180 deg point, so no crossing counts
-    assert "cm: phase never crosses -180 deg" in refused(f"cm={simulate('triple', {'a0': 32})}")
+def test_unstable_three_poles_gives_negative_margin(simulate, capsys):
+    # At a0 = 32 (16 at DC behind the divider), |T| falls through 0 dB only after the
+    # -180 deg point, where it is 16/8, so the loop needs 6 dB less gain
+    result = figures(capsys, f"cm={simulate('triple', {'a0': 32})}")
+    assert result["pm_deg"] < 0
+    assert result["gm_db"] == pytest.approx(20 * np.log10(8 / 16), abs=0.1)
+    assert result["gm_mhz"] == pytest.approx(np.sqrt(3), rel=0.02)
 
 
 def test_two_poles_is_refused(simulate):

@@ -122,10 +122,13 @@ def measure(label, path):
     margin, xover = min(found)
 
     # Gain margin is taken only above the first 0 dB crossing, because a conditionally stable
-    # loop can pass -180 deg below it with gain to spare. A record with no -180 deg crossing
-    # there is refused rather than passed without a margin.
+    # loop can pass -180 deg below it with gain to spare. A loop already past -180 deg at that
+    # crossing is unstable, and its margin is the negative one of the last -180 deg crossing
+    # below it. A record with neither is refused rather than passed without a margin.
     start = found[0][1]
     margins = gain_margins(frequency, gain, start)
+    if not margins and found[0][0] < 0:
+        margins = [item for item in gain_margins(frequency, gain, frequency[0]) if item[1] < start][-1:]
     if not margins:
         fail(f"{label}: phase never crosses -180 deg above the 0 dB crossing at {start:g} Hz"
              f" between {frequency[0]:g} and {frequency[-1]:g} Hz ({path})")

@@ -119,7 +119,8 @@ The Python model in `model/` takes every parameter from block runs at the same c
 
 ## Known limits
 
-The rows above hold at the three corners of the sign-off. At the crossings of the specification's ranges (`make crossings`, outside CI), these are not met and are listed in signoff/pending:
+The rows above hold at the three corners of the sign-off, and the loop rows at the six skews and cold corners of signoff/skews.toml. At the crossings of the specification's ranges and the skews (`make crossings`, outside CI) every binding row holds, and so does the vcmref current. These are not met and are listed in signoff/pending:
 
-- At sf_cold (slow N, fast P, 1.62 V, -40 C) the common-mode loop of the extracted core is unstable (-11.9 deg of phase margin at 23 MHz), and the common-mode error reaches 126 mV.
-- The saturation margin falls to -11.3 mV at sf_cold, 10.9 mV at ff_hot with slow passives, 14.2 mV at fs_hot and 39.7 mV at sf at 1.98 V and 85 C, against 50 mV.
+- The saturation margin of the NMOS cascodes at the low output peak is 10.8 mV at ff with high passives (85 C, 1.98 V), 38.0 mV at fs and 39.6 mV at sf (85 C, 1.98 V), against 50 mV. The folding nodes sit at iref times a poly resistor, which high passives and heat lift toward the cascodes' drains.
+- The DDA tails keep 45.8 mV at the peaks at sf, 1.62 V and -40 C.
+- The 2 MHz line of the output common mode, held to 0.5 mV at tt, reaches 1.54 mV at sf, 1.62 V and -40 C.

@@ -346,22 +346,26 @@ Each entry gives what was seen, its cause and the fix.
 
 ## Crossings
 
-`make crossings` runs every integrator bench on the extracted core at six crossings, and the margins and noise_groups benches on the schematic at the same six and the four skews of signoff/schematic.toml. The crossings are ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot), with typical passives. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
+`make crossings` runs every integrator bench on the extracted core, and the margins and noise_groups benches on the schematic, at ten crossings. Six cross the specification's ranges: ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot). Four more are the skews and cold corners of the loop rows: sf at 85 C and 1.98 V (sf_hot), fs at -40 C and 1.62 V (fs_cold), tt at -40 C (tt_cold) and ff at -40 C and 1.98 V (ff_cold). The skews take typical passives here, and the worst-case ones in signoff/skews.toml. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
 
-| crossing | cm_error | cm_phase_margin | dm_phase_margin | thd | startup | vcmref_current | saturation_margin |
+From `make crossings` on this revision:
+
+| crossing | cm_error | thd | cm phase / gain margin | dm phase margin | startup | vcmref_current | saturation_margin |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high | 0.89 mV | 91.7 deg | 69.1 deg | -83.3 dBc | 6.09 us | 81.3 nA | 62.8 mV |
-| ff_hot_low | 1.26 mV | 68.9 deg | 69.3 deg | -76.6 dBc | 4.85 us | 12.6 nA | 58.4 mV |
-| ss_cold_fast_rc | 1.14 mV | 84.9 deg | 66.6 deg | -85.9 dBc | 5.46 us | 41.5 nA | 61.1 mV |
-| ff_hot_slow_rc | 1.75 mV | 81.0 deg | 72.1 deg | -70.8 dBc | 5.92 us | 35.1 nA | 10.9 mV |
-| sf_cold | 125.7 mV | -11.9 deg | 69.8 deg | -56.9 dBc | not settled in 20 us | 62.1 nA | -30.7 mV |
-| fs_hot | 2.62 mV | 72.6 deg | 69.7 deg | -74.7 dBc | 5.53 us | 4.0 nA | 14.2 mV |
+| ss_cold_high | 0.93 mV | -83.0 dBc | 88.9 deg / 14.1 dB | 68.8 deg | 6.29 us | 9.0 nA | 62.8 mV |
+| ff_hot_low | 1.20 mV | -76.6 dBc | 61.0 deg / 14.0 dB | 68.5 deg | 5.02 us | 10.4 nA | 58.4 mV |
+| ss_cold_fast_rc | 1.37 mV | -85.9 dBc | 77.1 deg / 13.1 dB | 66.0 deg | 5.73 us | 3.3 nA | 65.2 mV |
+| ff_hot_slow_rc | 2.41 mV | -70.5 dBc | 76.6 deg / 17.0 dB | 71.5 deg | 6.12 us | 17.9 nA | 10.8 mV |
+| sf_cold | 3.18 mV | -85.4 dBc | 88.8 deg / 12.0 dB | 69.3 deg | 6.00 us | 6.7 nA | 45.8 mV |
+| fs_hot | 2.12 mV | -74.4 dBc | 69.2 deg / 16.1 dB | 69.1 deg | 5.70 us | 22.7 nA | 38.0 mV |
+| sf_hot | 1.68 mV | -75.3 dBc | 65.7 deg / 14.6 dB | 68.7 deg | 6.36 us | 13.0 nA | 39.6 mV |
+| fs_cold | 1.46 mV | -84.9 dBc | 76.9 deg / 19.7 dB | 68.9 deg | 5.66 us | 4.3 nA | 61.4 mV |
+| tt_cold | 0.99 mV | -85.2 dBc | 82.1 deg / 16.2 dB | 68.6 deg | 5.86 us | 5.7 nA | 64.0 mV |
+| ff_cold | 1.29 mV | -84.7 dBc | 78.5 deg / 19.2 dB | 69.7 deg | 5.82 us | 14.3 nA | 63.8 mV |
 
-The binding rows hold at the four crossings of process, supply, temperature and passives. The unity-gain frequency moves with the passives (1.51 to 2.73 MHz), as the rows that hold it only at tt expect. What misses, each listed in signoff/pending:
+Every binding row holds at all ten, and so do the vcmref current (22.7 nA at worst, 50 nA allowed) and the loop rows. The common-mode loop that oscillated at sf_cold keeps 88.8 deg and 12.0 dB there. The unity-gain frequency moves with the passives (1.50 to 2.73 MHz), as the rows that hold it only at tt expect, and the 2 MHz line, which is held only at tt, reaches 1.54 mV at sf_cold. What misses, each listed in signoff/pending:
 
-- sf_cold: the common-mode loop is unstable on the extracted core (failure 25), and with it cm_error, thd, sine_amplitude, dm_mean and startup. The Mc replica sink (xmnv) leaves saturation at balance (-11.3 mV), and the DDA tails keep 45.8 mV at the peaks.
-- ff_hot_slow_rc: the saturation margin is 10.9 mV (the NMOS cascodes at the peaks), because the high resistors lift the folding nodes, which sit at iref times the bias resistor.
-- fs_hot: the stage-1 mirror output (xmmirb) keeps 14 mV of margin, because cmb rises toward VDD where stage 2 is slow, and the NMOS cascodes keep 38.8 mV at the peaks.
-- sf_hot (one of the four skews): the NMOS cascodes keep 39.7 mV at the peaks.
+- ff_hot_slow_rc, fs_hot and sf_hot: the NMOS cascodes at the low peak keep 10.8, 38.0 and 39.6 mV. The folding nodes sit at iref times the bias resistor, so high passives and heat lift them toward the cascodes' drains, while ff_hot with low passives leaves the folding sinks only 58.7 mV. Three attempts on the schematic: the cascodes at 96/0.5 with the vbnc diode and the iref copies at 20/0.5 gave 53.0 mV at ff_hot_slow_rc but 47.3 mV on the sinks at ff_hot; the same with those at 16/0.5 gave 43.2 and 57.2 mV; the cascodes at 128/0.5 with those at 24/0.5 and the stage-1 cascodes at 10/0.5 gave 53.4 and 52.3 mV, but moved the stage-1 cascodes' operating point and cost the common-mode loop 1.7 dB and 5.5 deg (failure 34). The level is left as it was. A fix at the cause would set the folding level from a device that tracks the sinks' Vdsat rather than from iref and a resistor.
+- sf_cold: the DDA tails keep 45.8 mV at the peaks. This was hidden behind the feed cascodes and the Mc replica sink, which missed there before and now keep 90 and 62 mV, and it has not been worked on yet.
 
-The vcmref_current and saturation_margin columns above are from before failure 30. The margins figures in this list come from `signoff sim signoff/schematic.toml margins`, and the vcmref current now holds at every crossing (see the reference feed).
+The vcmref current is read at every crossing in CI by the row vcmref_current_dc of signoff/schematic.toml, and the saturation margin at the crossings where it is met.
