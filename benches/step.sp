@@ -27,11 +27,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cmb) v(vip) v(vin)
-tran 0.05n 1.1u 0 0.05n
-linearize v(cmb) v(vip) v(vin)
-let resp = v(cmb)
-wrdata step_cm.dat resp
+
+* DIFFERENTIAL STEP
+* The differential loop crosses over near 60 MHz and settles within 30 ns,
+* so it gets a fine step over a short run.
+tran 0.05n 130n 0 0.05n
+linearize v(vip) v(vin)
 let resp = v(vip) - v(vin)
 wrdata step_dm.dat resp
+
+* COMMON-MODE STEP
+* The common-mode loop crosses over near 3 MHz, so a 0.5 ns step over the
+* full microsecond resolves it, at a tenth of the points.
+tran 0.5n 1.1u 0 0.5n
+linearize v(cmb)
+let resp = v(cmb)
+wrdata step_cm.dat resp
 .endc
 .end
