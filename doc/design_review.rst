@@ -194,7 +194,7 @@ The drawn and extracted core, the model and the datasheet were read as at a desi
      - make sim took 3.5 minutes, nearly all of it the thirty-period sine on the extracted core, and that run was most of CI's CPU.
      - Slow main job.
      - The sine bench starts its slow pole at rest and measures the last two of five periods (R15).
-     - make sim on a fresh clone, and the CPU time that .ci/run prints (design notes, sine window and CI time).
+     - make sim on a fresh clone: 45.8 s of wall time (commit 4064d6c, the sine unchanged since). .ci/run on a fresh clone of commit a367a7f with an empty HOME: 414 s of wall time and 2003 s of CPU on 8 cores, every configuration SIGNOFF PASS, against 947 s and about 4800 s before.
 
 Review of the plan beyond the specification
 -------------------------------------------

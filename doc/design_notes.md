@@ -4,7 +4,7 @@ These notes record how the integrator was sized, the hand budgets behind it, whe
 
 ## Operating point
 
-The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from the input pair, 37 uA of correction current from stage 2 and 50 uA for the NMOS cascode. Each output branch is fed by a 55 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.73 mA at tt (startup bench), against 1.7 mA allowed.
+The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from the input pair, 37 uA of correction current from stage 2 and 50 uA for the NMOS cascode. Each output branch is fed by a 55 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.76 mA at tt (startup bench), against 1.7 mA allowed.
 
 | block | device group | size (W/L in um) | current at tt |
 |---|---|---|---|
@@ -43,12 +43,12 @@ Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower 
 
 ## Saturation margins
 
-The margins bench reads Vds - Vdsat of every MOSFET of bias, ota and cmfb except Mc, which is meant to sit in triode, at balance and with the outputs held at both peaks (R17). The own row saturation_margin asks for 50 mV.
+The margins bench reads Vds - Vdsat of every MOSFET of bias, ota and cmfb except Mc and the upper device of its gate replica (xmcr), which are meant to sit in triode, at balance and with the outputs held at both peaks (R17). The own row saturation_margin asks for 50 mV.
 
 | corner | least margin | device |
 |---|---|---|
 | tt | 64.6 mV | NMOS cascodes at the peaks (xmcasnp, xmcasnn) |
-| ss_cold | 64.1 mV | Mc replica sink (xmnv) |
+| ss_cold | 64.5 mV | NMOS cascodes at the peaks (xmcasnp, xmcasnn) |
 | ff_hot | 58.7 mV | folding sinks at the peaks (xmsinkp, xmsinkn) |
 
 The OTA tail keeps 0.23 V over its Vdsat at ss_cold (row tail_margin).
@@ -146,7 +146,7 @@ Each share is a hand estimate from the kit's mismatch constants (sigma of Vth = 
 | level shifters, 30 kOhm and 26/8 | 0.40 % of 0.15 V | reference shifter in full, output shifters halved | 0.73 mV |
 | total | | | 2.2 mV |
 
-The 20-seed run on the extracted core gives a worst seed of 5.55 mV against 15 mV, with a mean of 2.5 mV and a sigma of 1.4 mV for the largest error of each seed. The DDA pairs now dominate. A larger pair would load the 30 kOhm shifters and move their pole toward the crossover.
+The 20-seed run on the extracted core gives a worst seed of 4.45 mV against 15 mV, with a mean of 3.0 mV and a sigma of 1.1 mV for the largest error of each seed. The DDA pairs now dominate. A larger pair would load the 30 kOhm shifters and move their pole toward the crossover.
 
 ## Noise
 
@@ -265,9 +265,9 @@ The model follows the transistors within 2.3 dB from 0.4 to 1.3 Vpp. THD rises s
 
 The core is drawn by one Magic script from the kit's generators, with every wire drawn by the script. The OTA is a column on the left: folding sinks and NMOS cascodes in a p-tap ring, the input pair as ABBA/BAAB rows in its own well at cs, then stage 2, the PMOS cascodes, the PMOS sources and the tail in the vdd well. The cmfb's first column holds the shifter sinks (with the midpoint followers' sink), stage-1 sinks and cascodes, the feed cascodes and the feed gate's sink on vss, then the DDA tails, the feed mirror, the stage-1 mirror and the feed gate's two sources on vdd. The second column holds Cc side by side, Mc in its own well, the two DDA pairs as cross-quads of four wells each at its own source, and the resistor bank with a dummy bar at each end. Above the bank sit the two shifter bypass capacitors, one over the other, each between its shifter's two pads, and above them the feed gate's follower and diode in their own well at flev. Matched groups are rows in one orientation with a dummy at each end, and tap strips run between rows for the 15 um latch-up rule. Every port is labelled on metal3 in the top cell.
 
-`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 62,269 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 6.7 pF of wiring in all.
+`signoff run signoff/ota_core.toml` passes drc (KLayout and Magic), lvs and pex, and its own row core_gain (the core's open-loop gain at 10 Hz, at least 40 dB) reads 57.5 dB at worst. The core is 62,269 um2, against the plan's 0.05 mm2. The plan's budget predates the heavier pair and tail for noise, the L = 8 matching groups and the 10 uA DDA tails. The extraction puts 7.3 pF of wiring in all.
 
-What the extraction cost, row by row (worst corner, schematic against extracted):
+What the extraction cost, row by row (worst corner, schematic against extracted), on the core before the common-mode loop's replica and bypass changed. This table was not rerun for the present core:
 
 | row | schematic | extracted |
 |---|---|---|
@@ -292,7 +292,7 @@ The schematic figures have no wire-load estimates, since the block that held the
 - rcnet has a vss port. The body terminal of res_high_po must be tied, and the plan's port list had no substrate for it.
 - Mc connects the Cc node to the stage-2 gate end (cmg) and not to cmb. The top joins the two nets, so the circuit is the same, but the loop-gain break between cmb and cmg then cuts every common-mode path.
 - The correction current is 37 uA and each output branch 55 uA, where the plan had 25 and 100. The uncascoded tail's current follows its Vds, so the correction current, a difference of large currents, only stays within 30 percent when its nominal share is larger. The branches were lightened for noise.
-- The tail is 433 uA and the supply current 0.73 mA, where the plan had 250 uA and 0.9 mA or less for the whole IP. The pair takes most of the folding sinks' current for noise.
+- The tail is 433 uA and the supply current 0.76 mA, where the plan had 250 uA and 0.9 mA or less for the whole IP. The pair takes most of the folding sinks' current for noise.
 - The common-mode crossover is 3 to 4 MHz, not 5 to 15 MHz.
 - The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
 - The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
