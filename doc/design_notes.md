@@ -366,6 +366,6 @@ From `make crossings` on this revision:
 Every binding row holds at all ten, and so do the vcmref current (22.7 nA at worst, 50 nA allowed) and the loop rows. The common-mode loop that oscillated at sf_cold keeps 88.8 deg and 12.0 dB there. The unity-gain frequency moves with the passives (1.50 to 2.73 MHz), as the rows that hold it only at tt expect, and the 2 MHz line, which is held only at tt, reaches 1.54 mV at sf_cold. What misses, each listed in signoff/pending:
 
 - ff_hot_slow_rc, fs_hot and sf_hot: the NMOS cascodes at the low peak keep 10.8, 38.0 and 39.6 mV. The folding nodes sit at iref times the bias resistor, so high passives and heat lift them toward the cascodes' drains, while ff_hot with low passives leaves the folding sinks only 58.7 mV. Three attempts on the schematic: the cascodes at 96/0.5 with the vbnc diode and the iref copies at 20/0.5 gave 53.0 mV at ff_hot_slow_rc but 47.3 mV on the sinks at ff_hot; the same with those at 16/0.5 gave 43.2 and 57.2 mV; the cascodes at 128/0.5 with those at 24/0.5 and the stage-1 cascodes at 10/0.5 gave 53.4 and 52.3 mV, but moved the stage-1 cascodes' operating point and cost the common-mode loop 1.7 dB and 5.5 deg (failure 34). The level is left as it was. A fix at the cause would set the folding level from a device that tracks the sinks' Vdsat rather than from iref and a resistor.
-- sf_cold: the DDA tails keep 45.8 mV at the peaks. This was hidden behind the feed cascodes and the Mc replica sink, which missed there before and now keep 90 and 62 mV, and it has not been worked on yet.
+- sf_cold: the DDA tails keep 45.8 mV at the peaks. This was hidden behind the feed cascodes and the Mc replica sink, which missed there before and now keep 90 and 62 mV. At the high peak the pair's sources sit a shift below the output plus the pair's Vsg, which leaves the tails 0.22 V at 1.62 V. Three attempts on the schematic: shifters of 25 kOhm (0.125 V of shift, with the feed's degeneration resistors shortened by the same edit) took the tails to 26 mV, because the sources follow the shifted outputs; shifters of 36 kOhm (0.18 V) gave 58.8 mV but raised the 2 MHz line at tt from 0.29 to 0.50 mV on the schematic; DDA pairs of 60/1 gave 58.7 mV and a line of 0.26 mV on the schematic, but drawn at the cross-quads' present pitch their wells break the n-well spacing rule (hvi.5), so the quads would have to be redrawn. The tails are left as they are, and the best figure is 45.8 mV.
 
 The vcmref current is read at every crossing in CI by the row vcmref_current_dc of signoff/schematic.toml, and the saturation margin at the crossings where it is met.
