@@ -109,13 +109,13 @@ xmmirb  cmb     ma      pmb  vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=8 nf=1 ad=2.
 * the DC level of cmb and Rc does not follow the swing. Mc is tied to cmg, not
 * cmb: the top joins the two, and a loop-gain break between them then cuts the
 * Cc path as well, which on the cmb side closes a local loop through stage 1.
-* Above the crossover the loop sits on a shelf near -10 dB whose height
+* Above the crossover the loop sits on a shelf 6 to 12 dB down, whose height
 * follows stage 2's gm times Rc, and its gain margin is set there. Mc's gate
 * replica in bias holds Rc within 8.4 to 12.4 kOhm over corners, and Mc is
 * wide because at 1.62 V and -40 C cmg sits only 0.15 V above its threshold.
 xccp    outp    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF
 xccn    outn    cc      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 9 to 14 kOhm
+xmc     cc      vmc     cmg  cmg  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 8 to 13 kOhm
 
 * STAGE 2
 * Correction sources into the folding nodes, 37 uA each at tt. W/L 36 is a

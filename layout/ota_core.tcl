@@ -640,30 +640,27 @@ foreach {name end net i} {
 # The output's trunk climbs from the shifter's top pad into the bottom plate,
 # and the top plate comes down in metal4 to a via onto the trunk from the
 # shifter's bottom pad, the shifted node.
-proc bypass {name shifter xc yb} {
+proc bypass {name shifter shifted output xc yb} {
   lassign $::size($name) model w l
   lassign $::pads($shifter) xa ya xb yb0
-  set half [expr {$w / 2.0}]
-  place $model $name $xc [expr {$yb + $half}] w $w l $l
+  place $model $name $xc [expr {$yb + $w / 2.0}] w $w l $l
   rect m4 [expr {$xa - 2}] [expr {$yb - 3.3}] [expr {$xa + 2}] [expr {$yb + 1.6}]
   via via3 $xa [expr {$yb - 2.9}]
-  trunk [lindex [dict get {xcbp {outps outp} xcbn {outns outn}} $name] 0] $xa $ya [expr {$yb - 2.7}]
-  trunk [lindex [dict get {xcbp {outps outp} xcbn {outns outn}} $name] 1] $xb $yb0 [expr {$yb + 1}]
+  trunk $shifted $xa $ya [expr {$yb - 2.7}]
+  trunk $output $xb $yb0 [expr {$yb + 1}]
   return [expr {$yb + $w}]
 }
 lassign $pads(xrshp) xbyp
 set ybyp [expr {[lindex $resring 3] + 4.5}]
-set ybyp [bypass xcbp xrshp [expr {$xbyp - 1.4}] $ybyp]
-bypass xcbn xrshn [expr {$xbyp + 4.3}] [expr {$ybyp + 5}]
+set ybyp [bypass xcbp xrshp outps outp [expr {$xbyp - 1.4}] $ybyp]
+bypass xcbn xrshn outns outn [expr {$xbyp + 4.3}] [expr {$ybyp + 5}]
 
-# The ring's vss trunk keeps clear of the quads' trunks on its way down.
-set xvss [expr {max([lindex $resbox 2] - 0.945, $qb + 9.2)}]
+set xvss [expr {[lindex $resbox 2] - 0.945}]
 trunk vss $xvss 29.5 $r2
 trunk vss [expr {[lindex $resbox 0] + 0.945}] $r1 $r2
 # The feed gate's follower takes vss from the ring on the right, clear of
 # the shifter bypass capacitors above the bank's left end.
 trunk vss [expr {[lindex $levbox 2] - 2.7}] [expr {$r2 - 1}] [lindex $levbox 3]
-trunk vss [expr {[lindex $resbox 2] - 0.945}] $r1 $r2
 
 # Cc and Mc. Two trunks between the columns take the outputs down to Cc.
 lassign $cappoints xccp yccp xccn yccn

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 
@@ -11,3 +12,10 @@ def run_case(folder, text, edits=()):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def bench_excerpt(path, pattern):
+    # The one block of a bench deck that matches pattern, for a case to run in place of a marker
+    found = re.findall(pattern, path.read_text(), re.MULTILINE | re.DOTALL)
+    assert len(found) == 1, found
+    return found[0].rstrip("\n")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_case import run_case
+from ngspice_case import bench_excerpt, run_case
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "margins.sp"
@@ -12,10 +12,9 @@ CASE = ROOT / "tests" / "cases" / "vcmref_current.sp"
 
 def bench_lines():
     # The margins bench's own reading of the vcmref current and its check
-    found = re.findall(r"^  let vcmref_all\[index\] = .*?\n  end\n", BENCH.read_text(), re.MULTILINE | re.DOTALL)
-    assert len(found) == 1, found
-    assert "misses" in found[0]
-    return found[0].rstrip("\n")
+    lines = bench_excerpt(BENCH, r"^  let vcmref_all\[index\] = .*?\n  end\n")
+    assert "misses" in lines
+    return lines
 
 
 def simulate(tmp_path, edits=()):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_case import run_case
+from ngspice_case import bench_excerpt, run_case
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "margins.sp"
@@ -12,9 +12,7 @@ CASE = ROOT / "tests" / "cases" / "margins_worst.sp"
 
 def bench_loops():
     # The margins bench's own search for the least margin, over all devices and over the feed
-    found = re.findall(r"^  let worst = 10\n.*?^  let feed_all\[index\] = worst\*1000\n", BENCH.read_text(), re.MULTILINE | re.DOTALL)
-    assert len(found) == 1, found
-    return found[0].rstrip("\n")
+    return bench_excerpt(BENCH, r"^  let worst = 10\n.*?^  let feed_all\[index\] = worst\*1000\n")
 
 
 def simulate(tmp_path, edits=()):

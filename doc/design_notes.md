@@ -343,6 +343,9 @@ Each entry gives what was seen, its cause and the fix.
 33. The first Mc replica below the cmg copy was a PMOS diode near weak inversion, meant to give Rc in proportion to T. It gave Rc 1.9 times higher at sf_cold than at ff_hot, because the diode at its full Vsd gets more current from drain-induced barrier lowering than Mc gets at none, and more so cold. The self-cascode replaced it (common-mode loop section).
 34. Lowering vbnc for the NMOS cascodes' margin at ff_hot_slow_rc (cascodes 128/0.5, the vbnc diode and the iref copies at 24/0.5, stage-1 cascodes 10/0.5) met 50 mV there and at ff_hot, but the stage-1 cascodes' new operating point cost the common-mode loop 1.7 dB of gain margin at ss_cold and 5.5 deg at ff_hot on the schematic, and the extracted gain margin fell to 9.97 dB. It was backed out, and the crossing stays listed (crossings).
 35. The stage-1 mirror at 16/2 cured its margin at fs_hot, but its doubled gate capacitance lowered its pole and cost 5 deg of common-mode phase margin at ff_hot. It went back to 8/2, and its degeneration from 40 to 20 kOhm gives the same margin.
+36. After the reference feed and the shifter bypass were merged, lvs found one xmflev drain off vss. The feed follower's well above the bank took vss from a trunk that the bypass capacitors now sit across, and its replacement started at the ring's top edge, where the trunk gets no via onto the ring. The trunk now starts 1 um inside the ring, on the right of the capacitors.
+37. The first planted fault for the Mc gate tracking (the cmg follower on vbnc) left the loop unstable at ss_cold, where loopgain.py refused the record, and signoff does not count a row that gave no value as caught. A loop that is already past -180 deg at its first 0 dB crossing now reports the negative gain margin of its last -180 deg crossing below it, so the fault fails cm_gain_margin with a figure at every corner. A record with no -180 deg crossing at all is still refused. Two other tracking slips (the replica on the follower's mirror diode, and the follower on vbp) cost phase margin at ff_hot but left the gain margin over 10 dB, so they were not used.
+38. Mc's group grew with its width and moved the quads and the bank's band, and the layout script stopped on hbus collisions (cmg against the band's levels, fa against vbnc). Mc is drawn as eight fingers of 5 um, the height it had at 5.4/0.5, so the column keeps its former levels.
 
 ## Crossings
 
