@@ -3,8 +3,11 @@ Core open-loop gain: differential gain of ota_core held at its operating point b
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -21,7 +24,7 @@ esign   sign   0      sig    0      -0.5
 cinp    sigp   vip    1
 cinn    sign   vin    1
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 clp     outp   0      2p
 cln     outn   0      2p

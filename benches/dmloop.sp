@@ -3,8 +3,11 @@ Differential loop gain: Tian double injection at the OTA inputs, in antiphase
 .include benches/lib/tian_probe.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -13,9 +16,9 @@ vsig    sig    0      0
 xdrive  outp   outn   inp    inn    sig    target source_drive
 
 * THE IP, WITH THE DIFFERENTIAL LOOP BROKEN AT THE OTA GATES
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      vipg   ving   outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
-xrc     inp    inn    vip    vin    outp   outn   0      rcnet
+xrc     inp    inn    vip    vin    outp   outn   vdd    0      ena    lp     rcnet
 xtianp  vip    vipg   tian_probe
 xtiann  vin    ving   tian_probe
 xload   outp   outn   vrs    0      next_stage

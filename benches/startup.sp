@@ -3,8 +3,12 @@ Integrator start-up: supply ramp 0 to VDD in 1 us, iref from the ramped supply
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      pwl(0 0 1u {vdd})
+* Both mode pins follow the ramped supply.
+vena    ena    vdd    0
+elp     lp     0      vdd    0      {lp}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -12,7 +16,7 @@ vtarget target 0      0
 vsig    sig    0      0
 xdrive  outp   outn   inp    inn    sig    target source_drive
 
-xdut    vdd    0      inp    inn    outp   outn   vcmref iref integrator
+xdut    vdd    0      inp    inn    outp   outn   vcmref iref   ena    lp     integrator
 xload   outp   outn   vrs    0      next_stage
 
 * At VDD = 0 the servo's DC level is undefined, so it starts from zero.

@@ -2,8 +2,11 @@ Closed-loop steps: series steps at the common-mode and differential loop breaks
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -14,9 +17,9 @@ xdrive  outp   outn   inp    inn    sig    target source_drive
 * THE IP, WITH SERIES STEPS AT THE LOOP BREAKS
 * 2 mV between cmb and cmg, and 1 mV in antiphase between Rin and the OTA
 * gates, both small enough to keep every device in its operating region.
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmg    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmg    ena    lp     bias
 xcore   vdd    0      vipg   ving   outp   outn   vcmref cmb    cmg    vbp vbpc vbnc vbn vmc ota_core
-xrc     inp    inn    vip    vin    outp   outn   0      rcnet
+xrc     inp    inn    vip    vin    outp   outn   vdd    0      ena    lp     rcnet
 vstepcm cmg    cmb    dc 0 pulse(0 2m 100n 0.2n 0.2n 1)
 vstepp  vipg   vip    dc 0 pulse(0 0.5m 100n 0.2n 0.2n 1)
 vstepn  ving   vin    dc 0 pulse(0 -0.5m 100n 0.2n 0.2n 1)

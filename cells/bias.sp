@@ -1,5 +1,14 @@
 * Cascode current-mirror bias generator
-.subckt bias vdd vss iref vbp vbpc vbnc vbn vmc cmg
+.subckt bias vdd vss iref vbp vbpc vbnc vbn vmc cmg ena lp
+
+* MODE INVERTERS
+* en and enb are ena buffered and inverted, lpb is lp inverted.
+xmien   enb   ena   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmiep   enb   ena   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmibn   en    enb   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmibp   en    enb   vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmiln   lpb   lp    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmilp   lpb   lp    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT LEG
 * iref enters a single NMOS diode stacked on a resistor, so the pin sits at
@@ -22,6 +31,16 @@ xry     ny    vss   vss   sky130_fd_pr__res_high_po_1p41 l=85.07
 * cascoded copy xmp1, follows by the same ratio. A wide-swing cascode here had
 * no room left for its own cascode at ff_hot, where the lvt Vsg is 0.47 V.
 xmp0    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+* HALF CURRENT
+* In lp a twin of each PMOS diode joins it through a switch in its drain, so
+* every current mirrored from vbp, vbpc and (through xmp1) vbn halves at the
+* same densities. The switch carries 5 uA, and its drop only lowers the
+* twin's Vsd.
+xmp0h   p0h   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmslp0  p0h   lpb   vbp   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpbh   pbh   vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslpb  pbh   lpb   vbpc  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS CASCODE GATE
 * A diode at twenty times the cascodes' current density. The sources keep
@@ -53,4 +72,16 @@ xmck    fd    vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1
 xmcr    rd    vmc   cx    cx   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=80 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61   ; Mc's L
 xmcq    vmc   vmc   rd    cx   sky130_fd_pr__pfet_01v8_lvt l=2 w=160 nf=16 ad=23.2 as=24.65 pd=164.64 ps=175.23
 xmcv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 1.5 uA
+
+* OFF CLAMPS
+* With ena low every line goes to the rail that turns its devices off. vmc
+* goes to vss, so Mc is fully on and the common-mode zero is in place from
+* the first instant of wake-up. iref then flows through xrfc into the vbnc
+* clamp.
+xmcbp   vbp   en    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcbpc  vbpc  en    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmccmg  cmg   en    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcbnc  vbnc  enb   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcbn   vbn   enb   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcvmc  vmc   enb   vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

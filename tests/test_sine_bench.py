@@ -25,10 +25,19 @@ def run_bench(folder, **parameters):
     (folder / "source_drive.sp").write_text(source_drive())
     edits = [(".include cells/integrator.sp", f".include {STAND_INS}"),
              (".include benches/lib/fixture.sp", ".include source_drive.sp")]
-    if parameters:
-        line = " ".join(f"{name}={value}" for name, value in parameters.items())
+    deck = DECK.read_text()
+    fresh = {}
+    for name, value in parameters.items():
+        # a parameter that the deck sets is replaced where it stands
+        found = re.search(rf"^\.param {name}=\S+$", deck, re.M)
+        if found:
+            edits.append((found.group(0), f".param {name}={value}"))
+        else:
+            fresh[name] = value
+    if fresh:
+        line = " ".join(f"{name}={value}" for name, value in fresh.items())
         edits.append((".param vpp=1.0", f".param vpp=1.0\n.param {line}"))
-    return run_case(folder, DECK.read_text(), edits)
+    return run_case(folder, deck, edits)
 
 
 def printed(output, name):
@@ -74,3 +83,25 @@ def test_pole_in_the_right_half_plane_stops_the_bench(tmp_path):
     with pytest.raises(AssertionError, match="slow pole is not in the left half-plane"):
         run_bench(tmp_path, gain=-3)
     assert not (tmp_path / "sine.dat").exists()
+
+
+def test_half_frequency_scales_every_time(tmp_path):
+    # At 500 kHz every stop, the pulse and the step scale with the period, so
+    # the settled lossy integrator gives the same figures at twice the time.
+    gain, rectify, fin = 89, 2e-3, 5e5
+    output = run_bench(tmp_path, gain=gain, rectify=rectify, fin=fin)
+    tau = (1 + gain) * (RIN + RSOURCE) * CF
+    assert printed(output, "slow_tau_us") == pytest.approx(tau * 1e6, rel=0.005)
+
+    record = sine.read_record(str(tmp_path / "sine.dat"))
+    assert record["time"][-1] == pytest.approx(4.7 / fin, rel=1e-3)
+    figures = sine.sine_figures(record, fin, 2, 1.0, start_after=2.6 / fin)
+    part, _ = sine.window(record, fin, 2)
+    source = abs(sine.harmonic(part["time"], part["vind"], fin, 1))
+    settled = -gain * rectify * (source * RIN / (RIN + RSOURCE)) ** 2 / 2
+    assert figures["dm_mean_mv"] == pytest.approx(1e3 * settled, rel=0.01)
+    assert abs(figures["dm_drift_mv"]) < 0.01
+    assert figures["out_vpp"] == pytest.approx(1.0, abs=0.005)
+    # the input for 1.0 Vpp out is twice as large as at 1 MHz, for an integrator
+    assert source * RIN / (RIN + RSOURCE) == pytest.approx(
+        0.5 * 2 * 3.14159265 * fin * (RIN + RSOURCE) * CF * RIN / (RIN + RSOURCE), rel=0.03)

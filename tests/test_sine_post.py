@@ -156,6 +156,15 @@ def test_window_after_the_bench_start(tmp_path, capsys):
     assert "window starts at 1.000 us" in refused(path, "--periods", "3", "--start-after", "1.5e-6")
 
 
+def test_window_after_the_bench_start_in_periods(tmp_path, capsys):
+    # The same bound in periods of --freq: 1.99 periods of 1 MHz pass, 2.01 do not,
+    # and at half the frequency 2.01 periods of 1 us would be 4.02 us
+    path = write_record(tmp_path / "sine.dat")
+    assert figures(capsys, path, "--start-after-periods", "1.99")["out_vpp"] == pytest.approx(1.0, abs=1e-6)
+    assert "before 2.010 us" in refused(path, "--start-after-periods", "2.01")
+    assert "before 4.020 us" in refused(path, "--freq", "5e5", "--start-after-periods", "2.01")
+
+
 # REFUSED INPUT
 def test_missing_file(tmp_path):
     assert "cannot read" in refused(tmp_path / "absent.dat")
@@ -190,6 +199,15 @@ def test_garbled_value(tmp_path, bad):
 @pytest.mark.parametrize("bad", ["-1e-6", "nan", "abc"])
 def test_garbled_start_after(tmp_path, bad):
     refused(write_record(tmp_path / "sine.dat"), "--start-after", bad)
+
+
+@pytest.mark.parametrize("bad", ["-1", "nan", "abc"])
+def test_garbled_start_after_periods(tmp_path, bad):
+    refused(write_record(tmp_path / "sine.dat"), "--start-after-periods", bad)
+
+
+def test_both_start_bounds_refused(tmp_path):
+    refused(write_record(tmp_path / "sine.dat"), "--start-after", "1e-6", "--start-after-periods", "1")
 
 
 def test_non_uniform_step(tmp_path):

@@ -2,8 +2,11 @@ OTA small-signal admittances at balance
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -15,7 +18,7 @@ vgp     vip    vrs    dc 0 ac 0.5
 vgn     vin    vrs    dc 0 ac 0.5 180
 vout    outp   outn   dc 0 ac 0
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 
 .control

@@ -2,8 +2,11 @@ OTA noise spectrum: bias and core closed by Cf with an equal input capacitor
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -28,7 +31,7 @@ vgate   gate   0      dc 0 ac 1
 egatep  vip    gp     gate   0      0.5
 egaten  vin    gn     gate   0      -0.5
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      gp     gn     outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 clp     outp   0      2p
 cln     outn   0      2p

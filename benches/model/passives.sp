@@ -2,6 +2,11 @@ Integrator passives and the bench's source and load, one side at a time
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
+
+vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 
 * RCNET
 * Rin from inp to the held virtual ground, Cf from outp to it.
@@ -11,7 +16,7 @@ vop     outp   0      dc 0.6 ac 1
 vinn    inn    0      0.6
 vvgn    vin    0      0.6
 vopn    outn   0      0.6
-xrc     inp    inn    vip    vin    outp   outn   0      rcnet
+xrc     inp    inn    vip    vin    outp   outn   vdd    0      ena    lp     rcnet
 
 * NEXT STAGE
 * Driven in antiphase, so its middle node stays at its virtual ground.

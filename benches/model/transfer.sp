@@ -2,8 +2,11 @@ OTA transfer: differential output against gate voltage, into two loads
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
+.param lp=0
 
 vdd     vdd    0      {vdd}
+vena    ena    0      {vdd}
+vlp     lp     0      {lp*vdd}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
 xiref   vdd    iref   iref_mirror
@@ -20,7 +23,7 @@ egaten  vin    vrs    gate   0      -0.5
 * Differential only, so the common-mode loop sees no load current at DC.
 rload   outp   outn   40k
 
-xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    bias
+xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 
 .control

@@ -124,12 +124,19 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2, help="whole periods at the end of the record to judge")
     parser.add_argument("--target-vpp", type=float, default=1.0, help="intended differential output in Vpp")
     parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted in the THD")
-    parser.add_argument("--start-after", type=float, help="earliest time in s at which the window may start")
+    start = parser.add_mutually_exclusive_group()
+    start.add_argument("--start-after", type=float, help="earliest time in s at which the window may start")
+    start.add_argument("--start-after-periods", type=float, metavar="PERIODS",
+                       help="the same earliest time in periods of --freq")
     args = parser.parse_args(argv)
     if args.freq <= 0 or args.periods < 2 or args.target_vpp <= 0 or args.harmonics < 2:
         fail("--freq and --target-vpp must be positive, --periods at least 2, --harmonics at least 2")
     if args.start_after is not None and not (np.isfinite(args.start_after) and args.start_after >= 0):
         fail("--start-after must be a time of 0 s or more")
+    if args.start_after_periods is not None:
+        if not (np.isfinite(args.start_after_periods) and args.start_after_periods >= 0):
+            fail("--start-after-periods must be 0 or more")
+        args.start_after = args.start_after_periods / args.freq
 
     record = read_record(args.file)
     figures = sine_figures(record, args.freq, args.periods, args.target_vpp, args.harmonics, args.start_after)

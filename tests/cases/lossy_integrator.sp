@@ -1,9 +1,9 @@
 * Behavioural stand-ins for the sine bench: a lossy integrator with the IP's
-* ports, a pole in its amplifier and an input offset that follows the square
+* ports (ena and lp taken and left unused), a pole in its amplifier and an input offset that follows the square
 * of the input, and ideal versions of the bench's reference and load.
 .param gain=89 pole=30meg rectify=2m
 
-.subckt integrator vdd vss inp inn outp outn vcmref iref
+.subckt integrator vdd vss inp inn outp outn vcmref iref ena lp
 rinp    inp    vgp    40k
 rinn    inn    vgn    40k
 cfp     vgp    outp   1.88p
