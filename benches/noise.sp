@@ -3,6 +3,8 @@ OTA noise: bias and core closed by Cf with an equal input capacitor
 
 .param vdd=1.8
 .param lp=0
+.param fnoise=1e6
+.csparam fnoise={fnoise}
 
 vdd     vdd    0      {vdd}
 vena    ena    0      {vdd}
@@ -42,7 +44,8 @@ cln     outn   0      2p
 
 .control
 set num_threads=1
-noise v(outp, outn) vgate lin 1 1meg 1meg
+set fnoise_hz = $&fnoise
+noise v(outp, outn) vgate lin 1 $fnoise_hz $fnoise_hz
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
 print vn_nv

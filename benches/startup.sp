@@ -1,17 +1,19 @@
-Integrator start-up: supply ramp 0 to VDD in 1 us, iref from the ramped supply
+Integrator start-up: supply ramp 0 to VDD in 1 us, iref from a mirror on its own ramped supply
 .include cells/integrator.sp
 .include benches/lib/fixture.sp
 
 .param vdd=1.8
 .param lp=0
 
+* The reference mirror has a supply of its own, so i(vdd) is the IP's alone.
 vdd     vdd    0      pwl(0 0 1u {vdd})
+vddr    vddr   0      pwl(0 0 1u {vdd})
 * Both mode pins follow the ramped supply.
 vena    ena    vdd    0
 elp     lp     0      vdd    0      {lp}
 vcmr    vrs    0      0.6
 rcmr    vrs    vcmref 100
-xiref   vdd    iref   iref_mirror
+xiref   vddr   iref   iref_mirror
 vtarget target 0      0
 vsig    sig    0      0
 xdrive  outp   outn   inp    inn    sig    target source_drive
@@ -24,7 +26,7 @@ xload   outp   outn   vrs    0      next_stage
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(vrs) i(vdd)
+save v(vdd) v(outp) v(outn) v(vrs) i(vdd) i(vddr)
 tran 2n 20u 0 2n
 
 * SETTLING
@@ -42,7 +44,9 @@ end
 
 * SETTLED SUPPLY CURRENT
 meas tran idd_a avg i(vdd) from=15u to=20u
+meas tran iref_supply_a avg i(vddr) from=15u to=20u
 let idd_ma = -idd_a*1000
-print idd_ma
+let iref_supply_ua = -iref_supply_a*1e6
+print idd_ma iref_supply_ua
 .endc
 .end

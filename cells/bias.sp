@@ -48,10 +48,13 @@ xmslpb  pbh   lpb   vbpc  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.1
 xmpb    vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS SINK GATE, WIDE SWING
-xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Four times iref, so the 45 pF of sink gates on vbn charges in under a
+* microsecond at wake-up. At one iref vbn lagged vbp by 2 us and the outputs
+* went to vdd before the sinks turned on.
+xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=112 nf=16 ad=16.24 as=17.4 pd=116.64 ps=124.62
+xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=80 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filter, no DC current
 
 * MC GATE
@@ -72,6 +75,15 @@ xmck    fd    vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1
 xmcr    rd    vmc   cx    cx   sky130_fd_pr__pfet_01v8_lvt l=0.5 w=80 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61   ; Mc's L
 xmcq    vmc   vmc   rd    cx   sky130_fd_pr__pfet_01v8_lvt l=2 w=160 nf=16 ad=23.2 as=24.65 pd=164.64 ps=175.23
 xmcv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 1.5 uA
+
+* REPLICA CURRENT IN LP
+* Twins of xmcv and xmck join in lp, so the replica keeps its 1.5 uA while
+* vbn halves. At half the current Rc rose by about the square root of two
+* and the common-mode loop kept 8.8 dB of gain margin at sf_cold.
+xmcvh   vmc   vbn   cvh   vss  sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmscv   cvh   lp    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckh   fd    vbn   ckh   vss  sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsck   ckh   lp    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OFF CLAMPS
 * With ena low every line goes to the rail that turns its devices off. vmc

@@ -10,31 +10,60 @@ from numpy.polynomial import chebyshev
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
-import loopgain  # noqa: E402
 import sine  # noqa: E402
-from integrator import Integrator, distortion, line  # noqa: E402
+from common_mode import Conversion, waveform  # noqa: E402
+from integrator import Integrator, distortion  # noqa: E402
 from ota import Ota, fit_residual, noise_fit, norton, pole_frequency  # noqa: E402
 from records import ModelError, admittances, at_frequency, coverage, printed, static_curve, table  # noqa: E402
 
 # BLOCK RUNS
-# Each deck is run at the corner that signoff gives, with its models and cells.
+# Each deck is run at the corner that signoff gives, with its models and cells,
+# and in the band that SIGNOFF_LP gives (lp = 0 when it is unset).
+CM_LEVELS = 9            # operating points of the common-mode conversion deck
 DECKS = {
     "transfer": ("benches/model/transfer.sp", ["transfer_40k.dat", "transfer_160k.dat"]),
-    "core_ac": ("benches/model/core_ac.sp", ["core_gate.dat", "core_out.dat"]),
-    "core_noise": ("benches/model/core_noise.sp", ["noise.dat"]),
+    "core_ac": ("benches/model/core_ac.sp", ["core_gate.dat", "core_out.dat", "core_fold.dat"]),
+    "core_noise": ("benches/model/core_noise.sp", ["noise.dat", "noise_fold.dat"]),
     "passives": ("benches/model/passives.sp", []),
-    "cmloop": ("benches/cmloop.sp", ["loop_bal.dat"]),
+    "cm_swing": ("benches/model/cm_swing.sp", [f"cm_swing_{i}.dat" for i in range(1, CM_LEVELS + 1)]),
     "sine": ("benches/sine.sp", ["sine.dat"]),
 }
 TRANSFER_LOADS = {"transfer_40k.dat": 40e3, "transfer_160k.dat": 160e3}  # differential, as in the deck
 SWING = 0.8              # V differential, the most of the transfer that is fitted
 LEAST_SWING = 0.6        # V differential, the least: the sine's peak and its harmonics
-FREQUENCY = 1e6          # Hz, the sine bench's
-SINE_START = 2.6e-6      # s, the sine bench's start and pulse, which the window must follow
 TARGET = 0.5             # V peak differential, 1.0 Vpp
-BAND = (1e3, 2e6)        # Hz, the dynamic range's band
 FIT_TOLERANCE = 0.001    # largest misfit of the Norton current, share of its range
 NOISE_TOLERANCE = 0.1    # largest misfit of the noise spectrum, share of its power
+NOISE_AT = 1e6           # Hz, where vn_nv is read in both bands (row model_noise)
+OUT_1M = 1e6             # Hz, where dr_out1m_db puts 1.0 Vpp out
+CM_HARMONICS = 8         # lines of the output common mode that the model sums
+
+# BANDS
+# Full band: the sine at 1 MHz, unity gain near 2 MHz. lp (Rin doubled, every
+# bias current halved): the sine at 500 kHz, unity gain near 1 MHz. The sine
+# bench's start (2.6 periods) and the band's upper edge follow.
+BANDS = {
+    0: {"frequency": 1e6, "sine_start": 2.6e-6, "band": (1e3, 2e6), "params": {"lp": "0", "fin": "1e6"}},
+    1: {"frequency": 5e5, "sine_start": 5.2e-6, "band": (1e3, 1e6), "params": {"lp": "1", "fin": "5e5"}},
+}
+FREQUENCY = BANDS[0]["frequency"]     # Hz, the sine bench's, set by select_band
+SINE_START = BANDS[0]["sine_start"]   # s, the sine bench's start and pulse, which the window must follow
+BAND = BANDS[0]["band"]               # Hz, the dynamic range's band
+
+
+def select_band(value):
+    # SIGNOFF_LP as signoff gives it: unset or empty is full band
+    global FREQUENCY, SINE_START, BAND
+    text = (value or "0").strip()
+    try:
+        number = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_LP={value} is not 0 or 1")
+    if number not in (0.0, 1.0):
+        fail(f"SIGNOFF_LP={value} is not 0 or 1")
+    lp = int(number)
+    FREQUENCY, SINE_START, BAND = (BANDS[lp][key] for key in ("frequency", "sine_start", "band"))
+    return lp
 
 
 def fail(message):
@@ -49,18 +78,26 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def assemble(deck, header, netlist):
+def assemble(deck, header, netlist, params=None):
     # Title line, then the corner's header and the cells, then the deck less its
-    # own supply parameter, which the header sets.
+    # own supply parameter, which the header sets. Each of params replaces the
+    # deck's own ".param NAME=..." line, which must be there, for lp and fin.
     lines = (ROOT / deck).read_text().splitlines()
     body = [text for text in lines[1:] if not text.replace(" ", "").lower().startswith(".paramvdd=")]
+    for name, value in (params or {}).items():
+        found = [i for i, text in enumerate(body) if text.replace(" ", "").lower().startswith(f".param{name}=")]
+        if name == "fin" and not found:
+            continue     # only the sine bench takes fin
+        if len(found) != 1:
+            fail(f"{deck} has {len(found)} lines .param {name}=, one expected")
+        body[found[0]] = f".param {name}={value}"
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, params=None):
     deck, outputs = DECKS[name]
     path = Path(folder) / f"{name}.sp"
-    path.write_text(assemble(deck, header, netlist))
+    path.write_text(assemble(deck, header, netlist, params))
     for output in outputs:
         (Path(folder) / output).unlink(missing_ok=True)
     with open(Path(folder) / f"{name}.log", "w") as log:
@@ -94,10 +131,21 @@ def build(folder, passives_log, temperature):
 
     gate_run = table(Path(folder) / "core_gate.dat", ("frequency", "igate", "iout"))
     output_run = table(Path(folder) / "core_out.dat", ("frequency", "iout"))
+    fold_run = table(Path(folder) / "core_fold.dat", ("frequency", "iout"))
     small = admittances(gate_run, output_run, 1.0)
+    gm_pair = pair_transconductance(gate_run, fold_run, FREQUENCY)
 
-    spectrum = table(Path(folder) / "noise.dat", ("frequency", "vn"))
-    white, corner, exponent, noise_misfit = noise_fit(spectrum["frequency"], spectrum["vn"], *BAND)
+    # NOISE, ONE REFERRAL
+    # The model's noise is input-shorted: the output noise over the transfer of
+    # the pair's drain current, divided by the pair's gm, a source that charges
+    # no gate capacitance. The integrator's noise gain then counts Cin once, in
+    # the gate node's admittance (integrator.py). The gate-series referral of
+    # the noise bench (vn_series_nv) already carries the pair's Cgg share, and
+    # fed through the same gain it counted Cin twice, about 18 percent high.
+    spectrum = table(Path(folder) / "noise.dat", ("frequency", "vn", "von"))
+    fold_noise = table(Path(folder) / "noise_fold.dat", ("frequency", "fold"))
+    shorted = input_shorted(spectrum, fold_noise, gm_pair)
+    white, corner, exponent, noise_misfit = noise_fit(spectrum["frequency"], shorted, *BAND)
     if noise_misfit > NOISE_TOLERANCE:
         fail(f"white and flicker noise misfit the spectrum by {100 * noise_misfit:.1f} %")
 
@@ -121,6 +169,11 @@ def build(folder, passives_log, temperature):
         flicker_exponent=exponent,
         common_mode=chebyshev.chebfit(x, common_low, 10),
     )
+    noise_points = {
+        "series": at_frequency(spectrum["frequency"], spectrum["vn"], NOISE_AT),
+        "shorted": at_frequency(spectrum["frequency"], shorted, NOISE_AT),
+        "gm_pair": gm_pair,
+    }
 
     values = printed(passives_log, ("rin_ohm", "rload_ohm", "rsource_ohm", "cf_pf", "cload_pf", "cnode_pf"),
                      "passives.log")
@@ -134,19 +187,54 @@ def build(folder, passives_log, temperature):
         cload=values["cload_pf"] * 1e-12,
         temperature=temperature + 273.15,
     )
-    return integrator, misfit, noise_misfit
+    return integrator, misfit, noise_misfit, noise_points
 
 
-def common_mode_line(folder, ota, output):
-    # The static error along the sine, its 2 MHz line carried to the output by the
-    # closed common-mode loop, T/(1 + T) at 2 MHz, as a sensing error would be.
-    frequency, vectors = loopgain.read_loop(str(Path(folder) / "loop_bal.dat"))
-    gain = loopgain.tian_gain(loopgain.unit_responses(vectors, "loop_bal.dat"))
-    closed = gain / (1 + gain)
-    closed_2f = (at_frequency(frequency, closed.real, 2 * FREQUENCY)
-                 + 1j * at_frequency(frequency, closed.imag, 2 * FREQUENCY))
-    error = ota.common_mode_error(output)
-    return np.max(abs(error)), line(error, 2) * abs(closed_2f)
+def pair_transconductance(gate_run, fold_run, frequency):
+    # The gate run drives 1 V across the gates and the fold run +/-0.5 A into the
+    # folding nodes, both into shorted outputs, so the ratio of their output
+    # currents is the pair's gm (per device, as noise_groups' gm_pair).
+    if not np.array_equal(gate_run["frequency"], fold_run["frequency"]):
+        raise ModelError("the gate and folding-node runs are not at the same frequencies")
+    ratio = abs(gate_run["iout"] / fold_run["iout"])
+    if not np.all(np.isfinite(ratio)):
+        raise ModelError("the folding-node run gives no output current")
+    return at_frequency(gate_run["frequency"], ratio, frequency)
+
+
+def input_shorted(spectrum, fold_run, gm_pair):
+    # Output noise over the output per volt of an ideal gate voltage, gm_pair times
+    # the output per +/-0.5 A into the folding nodes
+    if not np.array_equal(spectrum["frequency"], fold_run["frequency"]):
+        raise ModelError("the noise and folding-node runs are not at the same frequencies")
+    if not gm_pair > 0:
+        raise ModelError(f"the pair's gm is {gm_pair:g} S")
+    return spectrum["von"] / (gm_pair * abs(fold_run["fold"]))
+
+
+def conversion(folder):
+    # The common-mode conversion deck's runs, one file per level
+    runs = [table(Path(folder) / f"cm_swing_{i}.dat", ("frequency", "level_v", "common_v", "ratio"))
+            for i in range(1, CM_LEVELS + 1)]
+    frequency = runs[0]["frequency"]
+    for run in runs[1:]:
+        if not np.array_equal(run["frequency"], frequency):
+            raise ModelError("the common-mode runs are not at the same frequencies")
+    return Conversion(levels=[run["level_v"][0] for run in runs], static=[run["common_v"][0] for run in runs],
+                      frequency=frequency, ratio=[run["ratio"] for run in runs])
+
+
+def common_mode(folder, output):
+    # The model's output common mode along its own sine: the 2f line and the
+    # largest error over the period, harmonics 0 to CM_HARMONICS
+    lines = conversion(folder).lines(output, FREQUENCY, CM_HARMONICS)
+    return abs(lines[2]), np.max(abs(waveform(lines)))
+
+
+def ratio_db(model, transistors):
+    if not (model > 0 and transistors > 0):
+        raise ModelError(f"a common-mode figure is not positive ({model:g}, {transistors:g})")
+    return 20 * np.log10(model / transistors)
 
 
 def gain_droop(ota, rload, peak):
@@ -164,29 +252,48 @@ def main(argv=None):
         temperature = float(env["SIGNOFF_TEMP"])
     except ValueError:
         fail(f"SIGNOFF_TEMP={env['SIGNOFF_TEMP']} is not a number")
+    lp = select_band(os.environ.get("SIGNOFF_LP"))
+    params = BANDS[lp]["params"]
 
-    logs = {name: simulate(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]) for name in DECKS}
+    logs = {name: simulate(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params) for name in DECKS}
 
     try:
-        integrator, misfit, noise_misfit = build(folder, logs["passives"], temperature)
+        integrator, misfit, noise_misfit, noise_points = build(folder, logs["passives"], temperature)
         ota = integrator.ota
         output, _, amplitude = integrator.sine(TARGET, FREQUENCY)
         model_thd = distortion(output)
         fundamental = np.fft.rfft(output)[1]
         phase_error = sine.wrap(np.degrees(np.angle(fundamental)) - 90)
-        cm_static, cm_line = common_mode_line(folder, ota, output)
-        dynamic_range = integrator.dynamic_range(*BAND, TARGET)
+        cm_line, cm_static = common_mode(folder, output)
+        # FULL SCALE
+        # dr_db: the full scale is 1.0 Vpp differential at the input, which the
+        # integrator turns into 1.0 Vpp out at the band's upper edge (2 MHz, 1 MHz
+        # in lp), where its gain is 1 at tt. At other corners the edge's gain is
+        # not 1, and the input that gives 1.0 Vpp out there is the full scale
+        # (fs_in_vpp). dr_out1m_db puts 1.0 Vpp out at 1 MHz over the same band.
+        low, high = BAND
+        dynamic_range = integrator.dynamic_range(low, high, TARGET)
+        full_scale_in = 2 * TARGET / abs(integrator.transfer(high))
+        dynamic_range_1m = integrator.dynamic_range(low, high, TARGET, OUT_1M)
         ugf = integrator.unity_gain_frequency()
+        vn_model = ota.noise_density(NOISE_AT)
     except ModelError as error:
         fail(str(error))
 
     # TRANSISTORS
     record = sine.read_record(str(Path(folder) / "sine.dat"))
     transistors = sine.sine_figures(record, FREQUENCY, 2, 2 * TARGET, start_after=SINE_START)
+    try:
+        cm_line_error = ratio_db(cm_line, 1e-3 * transistors["cm_2f_mv"])
+        cm_static_error = ratio_db(cm_static, 1e-3 * transistors["cm_error_mv"])
+    except ModelError as error:
+        fail(str(error))
 
     figures = {
         "thd_error_db": model_thd - transistors["thd_dbc"],
         "dr_db": dynamic_range,
+        "fs_in_vpp": full_scale_in,
+        "dr_out1m_db": dynamic_range_1m,
         "thd_dbc": model_thd,
         "sine_thd_dbc": transistors["thd_dbc"],
         "phase_error_deg": phase_error,
@@ -195,10 +302,16 @@ def main(argv=None):
         "source_amplitude_v": amplitude,
         "gain_db": 20 * np.log10(ota.gain(0.0, integrator.rload)),
         "gain_droop_db": gain_droop(ota, integrator.rload, TARGET),
-        "cm_static_mv": 1e3 * cm_static,
-        "cm_2f_mv": 1e3 * cm_line,
-        "sine_cm_2f_mv": transistors["cm_2f_mv"],
-        "vn_nv": 1e9 * ota.noise_density(FREQUENCY),
+        "cm_line_model_mv": 1e3 * cm_line,
+        "cm_line_tran_mv": transistors["cm_2f_mv"],
+        "cm_line_error_db": cm_line_error,
+        "cm_static_model_mv": 1e3 * cm_static,
+        "cm_static_tran_mv": transistors["cm_error_mv"],
+        "cm_static_error_db": cm_static_error,
+        "vn_nv": 1e9 * vn_model,
+        "vn_shorted_nv": 1e9 * noise_points["shorted"],
+        "vn_series_nv": 1e9 * noise_points["series"],
+        "gm_pair_ms": 1e3 * noise_points["gm_pair"],
         "flicker_corner_khz": ota.flicker_corner / 1e3,
         "flicker_exponent": ota.flicker_exponent,
         "gm_ms": -1e3 * ota.gm(0.0),
@@ -210,6 +323,7 @@ def main(argv=None):
         "swing_v": ota.swing,
         "fit_misfit_pct": 100 * misfit,
         "noise_misfit_pct": 100 * noise_misfit,
+        "lp": lp,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -108,7 +108,11 @@ class Integrator:
 
     # NOISE AND DYNAMIC RANGE
     # Input-referred: the two Rin (4kTR each, in series with the source, so they see
-    # the signal's own gain) and the OTA's noise over the signal gain.
+    # the signal's own gain) and the OTA's noise over the signal gain. The OTA's
+    # noise is input-shorted (bench.py): vn adds to the gate voltage inside the
+    # transconductance and charges no capacitance, so the pair's Cgg is counted
+    # once, in Cin of the gate node's admittance. A gate-series referral already
+    # carries the Cgg share, and must not be fed here.
     def input_noise(self, frequency):
         signal, noise = self._linear(frequency)
         resistors = 2 * 4 * BOLTZMANN * self.temperature * self.rin
@@ -116,8 +120,11 @@ class Integrator:
         return np.sqrt(resistors + ota ** 2)
 
     def dynamic_range(self, band_low, band_high, full_scale, signal_frequency=None, points=2000):
-        # Input sine that gives full_scale volts peak, differential, at the band edge
-        # (or at signal_frequency), over the input-referred noise across the band.
+        # The full scale is an input sine, differential: the one that gives
+        # full_scale volts peak out at the band's upper edge (or at
+        # signal_frequency). With 0.5 V and an edge at the unity-gain frequency it
+        # is 1.0 Vpp at the input. Its power over the input-referred noise across
+        # the band.
         frequency = np.geomspace(band_low, band_high, points)
         density = self.input_noise(frequency)
         power = np.trapezoid(density ** 2, frequency)

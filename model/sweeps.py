@@ -67,7 +67,7 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
 
     try:
-        integrator, _, _ = bench.build(folder, (folder / "passives.log").read_text(), run_temperature(folder))
+        integrator = bench.build(folder, (folder / "passives.log").read_text(), run_temperature(folder))[0]
     except ModelError as error:
         fail(str(error))
 

@@ -299,6 +299,80 @@ def test_worst_of_several_phase_crossings(tmp_path, capsys, level, margin, frequ
     assert result["gm_cm_mhz"] == result["gm_mhz"] == pytest.approx(frequency / 1e6, rel=0.02)
 
 
+# UNSTABLE LOOPS WITH FAR POLES
+def poles_gain(frequency, a0, poles):
+    # T of real poles, with its phase summed from continuous factors
+    ratio = np.multiply.outer(np.atleast_1d(frequency), 1 / np.asarray(poles, dtype=float))
+    return a0 / np.prod(1 + 1j * ratio, axis=-1), -np.degrees(np.arctan(ratio).sum(axis=-1))
+
+
+def phase_crossing(a0, poles, degrees):
+    return bisect(lambda frequency: poles_gain(frequency, a0, poles)[1][0] > degrees)
+
+
+@pytest.mark.parametrize("a0", [16, 64])
+def test_unstable_three_poles_past_540(tmp_path, capsys, a0):
+    # Three poles at 1 MHz and four at 1 GHz: the phase passes -180 deg near 1.7 MHz, where |T|
+    # is above 0 dB, and again passes -540 deg near 2.4 GHz, where |T| is 150 dB down. The
+    # margin is the negative one at 1.7 MHz.
+    poles = [1e6] * 3 + [1e9] * 4
+    low, high = phase_crossing(a0, poles, -180), phase_crossing(a0, poles, -540)
+    expected = -20 * np.log10(abs(poles_gain(low, a0, poles)[0][0]))
+    assert expected < -5 and -20 * np.log10(abs(poles_gain(high, a0, poles)[0][0])) > 100
+    frequency = np.logspace(0, 10.5, 421)
+    result = figures(capsys, f"cm={write_loop(tmp_path / 'loop.dat', frequency, poles_gain(frequency, a0, poles)[0])}")
+    assert result["pm_deg"] < 0
+    assert result["gm_cm_db"] == result["gm_db"] == pytest.approx(expected, abs=0.1)
+    assert result["gm_db"] == pytest.approx(20 * np.log10(8 / a0), abs=0.2)
+    assert result["gm_mhz"] == pytest.approx(low / 1e6, rel=0.02)
+    assert "gm_low_db" not in result
+
+
+def test_unstable_second_label_sets_gain_margin(tmp_path, capsys):
+    poles = [1e6] * 3 + [1e9] * 4
+    frequency = np.logspace(0, 10.5, 421)
+    stable = write_loop(tmp_path / "stable.dat", frequency, poles_gain(frequency, 4, poles)[0])
+    unstable = write_loop(tmp_path / "unstable.dat", frequency, poles_gain(frequency, 16, poles)[0])
+    result = figures(capsys, f"bal={stable}", f"hi={unstable}")
+    assert result["gm_bal_db"] == pytest.approx(20 * np.log10(2), abs=0.2)
+    assert result["gm_hi_db"] == result["gm_db"] == pytest.approx(20 * np.log10(0.5), abs=0.2)
+
+
+# LOWER GAIN MARGIN
+# The phase dips through -180 deg twice below the crossover and comes back, and crosses
+# -180 deg once more at 10 ** 4.5 Hz. Each dip is read where |T| is least.
+DIPS = [-100, -200, -100, -200, -100, -150, -210, -210]
+
+
+@pytest.mark.parametrize("level, lower, frequency", [
+    ([40, 30, 20, 10, -10, -30, -40, -90], 6, 10 ** 2.2),
+    ([8, 10, 30, 30, -10, -30, -40, -90], 9.6, 10 ** 0.4),
+], ids=["worst last", "worst first"])
+def test_lower_gain_margin(tmp_path, capsys, level, lower, frequency):
+    grid = np.logspace(0, 10, 1001)
+    result = figures(capsys, f"cm={write_loop(tmp_path / 'loop.dat', grid, piecewise(grid, DIPS, level))}")
+    assert result["pm_deg"] > 0
+    assert result["gm_low_cm_db"] == result["gm_low_db"] == pytest.approx(lower, abs=0.1)
+    assert result["gm_low_cm_mhz"] == result["gm_low_mhz"] == pytest.approx(frequency / 1e6, rel=0.02)
+    assert result["gm_db"] == pytest.approx(35, abs=0.1)
+    assert result["gm_mhz"] == pytest.approx(10 ** 4.5 / 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [("deep", "shallow", "plain"), ("plain", "shallow", "deep")])
+def test_lowest_lower_gain_margin_in_both_orders(tmp_path, capsys, order):
+    grid = np.logspace(0, 10, 1001)
+    gains = {"deep": piecewise(grid, DIPS, [40, 30, 20, 10, -10, -30, -40, -90]),
+             "shallow": piecewise(grid, DIPS, [8, 10, 30, 30, -10, -30, -40, -90]),
+             "plain": analytic_gain(grid, **SINGLE)}
+    files = [f"{label}={write_loop(tmp_path / f'{label}.dat', grid, gains[label])}" for label in order]
+    result = figures(capsys, *files)
+    assert result["gm_low_deep_db"] == pytest.approx(6, abs=0.1)
+    assert result["gm_low_shallow_db"] == pytest.approx(9.6, abs=0.1)
+    assert "gm_low_plain_db" not in result
+    assert result["gm_low_db"] == result["gm_low_deep_db"]
+    assert result["gm_low_mhz"] == result["gm_low_deep_mhz"]
+
+
 # REFUSED INPUT
 def test_missing_file(tmp_path):
     assert "cannot read" in refused(f"cm={tmp_path / 'absent.dat'}")

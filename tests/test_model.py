@@ -9,6 +9,7 @@ from numpy.polynomial import chebyshev
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
+from common_mode import Conversion, waveform  # noqa: E402
 from integrator import Integrator, distortion, line  # noqa: E402
 from ota import BOLTZMANN, Ota, noise_fit, norton, pole_frequency  # noqa: E402
 from records import ModelError, admittances, printed, static_curve, table  # noqa: E402
@@ -286,3 +287,157 @@ def test_sweeps_takes_the_run_temperature(tmp_path):
     (tmp_path / "header.spice").write_text("* ff_hot\n.param vdd=1.98\n")
     with pytest.raises(SystemExit, match="temp"):
         sweeps.run_temperature(tmp_path)
+
+
+# COMMON MODE AGAINST SWING
+def synthetic_conversion(static_a, charge_b, offset=2e-4, levels=None, frequency=None, pole=3e6):
+    # Sensing error s = offset + a vd^2 + d/dt (b vd^2) through G = 1/(1 + s/wp):
+    # R(v, jW) = G(jW) (2 a v + jW 2 b v), the static curve offset + a v^2.
+    levels = np.linspace(-0.6, 0.6, 9) if levels is None else np.asarray(levels)
+    frequency = np.geomspace(1e5, 1e7, 21) if frequency is None else frequency
+    w = 2j * np.pi * frequency
+    transfer = 1 / (1 + w / (2 * np.pi * pole))
+    ratio = np.array([transfer * (2 * static_a * v + w * 2 * charge_b * v) for v in levels])
+    conversion = Conversion(levels=levels, static=offset + static_a * levels ** 2, frequency=frequency, ratio=ratio)
+    return conversion, pole
+
+
+def test_common_mode_lines_of_a_known_sensing_error():
+    a, b, f, amplitude = -2e-3, 3e-10, 1e6, 0.5
+    conversion, pole = synthetic_conversion(a, b)
+    samples = amplitude * np.cos(2 * np.pi * np.arange(64) / 64)
+    lines = conversion.lines(samples, f, harmonics=8)
+    # vd^2 = A^2/2 (1 + cos 2wt): line 2 is G(2jw) (a + 2jw b) A^2/2, DC offset + a A^2/2
+    w2 = 2j * np.pi * 2 * f
+    expected = (a + w2 * b) * amplitude ** 2 / 2 / (1 + w2 / (2 * np.pi * pole))
+    assert lines[2] == pytest.approx(expected, rel=1e-3)     # the log interpolation of G between runs
+    assert lines[0].real == pytest.approx(2e-4 + a * amplitude ** 2 / 2, rel=1e-6)
+    assert np.max(abs(lines[[1, 3, 4, 5, 6, 7, 8]])) < 1e-12
+    # a swapped sign of the static part moves the line, since the two add in quadrature with a phase
+    flipped = synthetic_conversion(-a, b)[0].lines(samples, f)
+    assert abs(flipped[2] - lines[2]) > 0.5 * abs(lines[2])
+    # twice the charge term is not the same line
+    doubled = synthetic_conversion(a, 2 * b)[0].lines(samples, f)
+    assert abs(doubled[2]) / abs(lines[2]) > 1.3
+
+
+def test_common_mode_waveform_and_largest_error():
+    lines = np.array([1e-4, 0, 2e-4j, 0, 0])
+    wave = waveform(lines, samples=400)
+    # 1e-4 + Re(2e-4 j e^{2j theta}) = 1e-4 - 2e-4 sin 2 theta
+    assert np.max(abs(wave)) == pytest.approx(3e-4, rel=1e-4)
+    assert np.mean(wave) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_common_mode_outside_the_levels_fails():
+    conversion, _ = synthetic_conversion(-2e-3, 3e-10, levels=np.linspace(-0.4, 0.4, 9))
+    with pytest.raises(ModelError, match="outside"):
+        conversion.lines(0.5 * np.cos(2 * np.pi * np.arange(64) / 64), 1e6)
+
+
+def test_common_mode_harmonic_beyond_the_sweep_fails():
+    conversion, _ = synthetic_conversion(-2e-3, 3e-10, frequency=np.geomspace(1e5, 4e6, 11))
+    with pytest.raises(ModelError, match="outside"):
+        conversion.lines(0.5 * np.cos(2 * np.pi * np.arange(64) / 64), 1e6, harmonics=8)
+
+
+def test_common_mode_too_few_or_repeated_levels_fail():
+    frequency = np.geomspace(1e5, 1e7, 3)
+    with pytest.raises(ModelError, match="levels"):
+        Conversion(levels=[-0.5, 0, 0.5], static=[0, 0, 0], frequency=frequency, ratio=np.zeros((3, 3)))
+    levels = [-0.6, -0.45, -0.3, 0, 0, 0.15, 0.3, 0.45, 0.6]
+    with pytest.raises(ModelError, match="same level"):
+        Conversion(levels=levels, static=np.zeros(9), frequency=frequency, ratio=np.zeros((9, 3)))
+    garbled = np.zeros((9, 3), dtype=complex)
+    garbled[4, 1] = np.nan
+    with pytest.raises(ModelError, match="finite"):
+        Conversion(levels=np.linspace(-0.6, 0.6, 9), static=np.zeros(9), frequency=frequency, ratio=garbled)
+
+
+def test_conversion_reads_the_deck_files(tmp_path):
+    conversion, _ = synthetic_conversion(-2e-3, 3e-10)
+    for i, level in enumerate(conversion.levels, start=1):
+        rows = [" frequency level_v common_v ratio ratio"]
+        for k, f in enumerate(conversion.frequency):
+            value = conversion.ratio[i - 1, k]
+            rows.append(f" {f:.8e} {level:.8e} {conversion.static[i - 1]:.8e} {value.real:.8e} {value.imag:.8e}")
+        (tmp_path / f"cm_swing_{i}.dat").write_text("\n".join(rows) + "\n")
+    read = bench.conversion(tmp_path)
+    assert np.allclose(read.levels, conversion.levels) and np.allclose(read.ratio, conversion.ratio, rtol=1e-7)
+    (tmp_path / "cm_swing_9.dat").unlink()
+    with pytest.raises(SystemExit):
+        bench.conversion(tmp_path)
+
+
+def test_ratio_db():
+    assert bench.ratio_db(2e-4, 1e-4) == pytest.approx(6.0206, abs=1e-4)
+    assert bench.ratio_db(1e-4, 2e-4) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(ModelError):
+        bench.ratio_db(0.0, 1e-4)
+
+
+# NOISE REFERRAL
+def test_input_shorted_referral():
+    frequency = np.geomspace(100, 1e7, 51)
+    gm_pair = 0.6e-3
+    fold = 2e3 * (1 + 0.1j) * np.ones_like(frequency)      # V out per +/-0.5 A
+    output_noise = 8e-9 * gm_pair * abs(fold) * np.ones_like(frequency)
+    spectrum = {"frequency": frequency, "vn": 9.5e-9 * np.ones_like(frequency), "von": output_noise}
+    shorted = bench.input_shorted(spectrum, {"frequency": frequency, "fold": fold}, gm_pair)
+    assert np.allclose(shorted, 8e-9, rtol=1e-12)
+    with pytest.raises(ModelError, match="gm"):
+        bench.input_shorted(spectrum, {"frequency": frequency, "fold": fold}, 0.0)
+    with pytest.raises(ModelError, match="frequencies"):
+        bench.input_shorted(spectrum, {"frequency": frequency[:-1], "fold": fold[:-1]}, gm_pair)
+
+
+def test_pair_transconductance_is_the_ratio_of_gate_to_fold_current():
+    frequency = np.geomspace(1e4, 1e8, 41)
+    alpha = 0.98 / (1 + 1j * frequency / 300e6)               # cascode current gain
+    gate = {"frequency": frequency, "iout": -0.5 * 1.3e-3 * alpha}
+    fold = {"frequency": frequency, "iout": 0.5 * alpha}
+    assert bench.pair_transconductance(gate, fold, 1e6) == pytest.approx(1.3e-3, rel=1e-9)
+    with pytest.raises(ModelError, match="frequencies"):
+        bench.pair_transconductance(gate, {"frequency": frequency[::2], "iout": fold["iout"][::2]}, 1e6)
+
+
+def test_noise_gain_counts_cin_once():
+    # An input-shorted vn with Cin in the gate node: with an ideal OTA the input-
+    # referred OTA noise is vn |1 + s (Rs + Rin)(Cf + Cin)|, Cin counted once.
+    integrator = make_integrator(make_ota(gm=-1e3, white=8e-9, cin=0.8e-12))
+    quiet = make_integrator(make_ota(gm=-1e3, cin=0.8e-12))
+    f = 2e6
+    ota = np.sqrt(integrator.input_noise(np.array([f]))[0] ** 2 - quiet.input_noise(np.array([f]))[0] ** 2)
+    expected = 8e-9 * abs(1 + 2j * math.pi * f * 40.5e3 * (1.88e-12 + 0.8e-12))
+    assert ota == pytest.approx(expected, rel=1e-3)
+
+
+# BANDS
+def test_select_band(monkeypatch):
+    assert bench.select_band(None) == 0 and bench.FREQUENCY == 1e6 and bench.BAND == (1e3, 2e6)
+    assert bench.select_band("1") == 1
+    assert (bench.FREQUENCY, bench.SINE_START, bench.BAND) == (5e5, 5.2e-6, (1e3, 1e6))
+    assert bench.select_band("0.0") == 0 and bench.SINE_START == 2.6e-6
+    with pytest.raises(SystemExit, match="SIGNOFF_LP"):
+        bench.select_band("2")
+    with pytest.raises(SystemExit, match="SIGNOFF_LP"):
+        bench.select_band("high")
+    bench.select_band("0")
+
+
+def test_assemble_sets_the_band():
+    text = bench.assemble("benches/sine.sp", "/run/h", "/run/c", {"lp": "1", "fin": "5e5"})
+    lines = text.splitlines()
+    assert ".param lp=1" in lines and ".param fin=5e5" in lines
+    assert ".param lp=0" not in lines and ".param fin=1e6" not in lines
+    for deck, _ in bench.DECKS.values():
+        assert ".param lp=1" in bench.assemble(deck, "/run/h", "/run/c", {"lp": "1", "fin": "5e5"}).splitlines()
+
+
+def test_assemble_without_the_param_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "bare.sp"
+    deck.parent.mkdir()
+    deck.write_text("title\n.param vdd=1.8\nv1 a 0 1\n.end\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="lp"):
+        bench.assemble("benches/bare.sp", "/run/h", "/run/c", {"lp": "1"})

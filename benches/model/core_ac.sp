@@ -21,6 +21,12 @@ vout    outp   outn   dc 0 ac 0
 xbias   vdd    0      iref   vbp    vbpc   vbnc   vbn    vmc    cmb    ena    lp     bias
 xcore   vdd    0      vip    vin    outp   outn   vcmref cmb    cmb    vbp vbpc vbnc vbn vmc ota_core
 
+* DRAIN INJECTION
+* Antiphase current into the folding nodes, as the pair's drains would give:
+* the gate run over this one is the pair's gm, for the input-shorted noise.
+iinjp   0      xcore.foldp dc 0 ac 0
+iinjn   0      xcore.foldn dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,5 +46,14 @@ alter vout ac = 1
 ac dec 10 10k 100meg
 let iout = i(vout)
 wrdata core_out.dat iout
+
+* FOLDING NODES DRIVEN, GATES HELD, OUTPUTS SHORTED
+alter vout ac = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = 0.5
+alter iinjn acphase = 180
+ac dec 10 10k 100meg
+let iout = i(vout)
+wrdata core_fold.dat iout
 .endc
 .end

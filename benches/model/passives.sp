@@ -20,10 +20,10 @@ xrc     inp    inn    vip    vin    outp   outn   vdd    0      ena    lp     rc
 
 * NEXT STAGE
 * Driven in antiphase, so its middle node stays at its virtual ground.
-vlp     lp     0      dc 0.7 ac 0.5
-vln     ln     0      dc 0.5 ac 0.5 180
-vlref   lref   0      0.6
-xload   lp     ln     lref   0      next_stage
+vnxp    nxp    0      dc 0.7 ac 0.5
+vnxn    nxn    0      dc 0.5 ac 0.5 180
+vnxref  nxref  0      0.6
+xload   nxp    nxn    nxref  0      next_stage
 
 * SOURCE
 vsig    sig    0      0.1
@@ -36,14 +36,14 @@ xsrc    0      0      sp     sn     sig    target source_drive
 set num_threads=1
 op
 let rin_ohm = 0.1/abs(i(vvg))
-let rload_ohm = 0.1/abs(i(vlp))
+let rload_ohm = 0.1/abs(i(vnxp))
 let rsource_ohm = 0.05/abs(i(vsp))
 print rin_ohm rload_ohm rsource_ohm
 
 * CF, THEN THE VIRTUAL GROUND'S OWN CAPACITANCE
 ac lin 1 1meg 1meg
 let cf_pf = abs(imag(i(vvg)))/(2*pi*1e6)*1e12
-let cload_pf = abs(imag(i(vlp)/0.5))/(2*pi*1e6)*1e12
+let cload_pf = abs(imag(i(vnxp)/0.5))/(2*pi*1e6)*1e12
 print cf_pf cload_pf
 alter vop ac = 0
 alter vvg ac = 1

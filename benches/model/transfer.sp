@@ -14,8 +14,9 @@ xiref   vdd    iref   iref_mirror
 * GATE DRIVE
 * A slow triangle, down, up and down again. The output capacitance makes the
 * two directions lag in opposite senses, so their mean is the static transfer.
+* In lp the pair's gm is about halved, and the triangle doubled.
 .param span=25m
-vgate   gate   0      pwl(0 0 2u 0 12u {-span} 32u {span} 52u {-span})
+vgate   gate   0      pwl(0 0 2u 0 12u {-span*(1+lp)} 32u {span*(1+lp)} 52u {-span*(1+lp)})
 egatep  vip    vrs    gate   0      0.5
 egaten  vin    vrs    gate   0      -0.5
 

@@ -89,9 +89,9 @@ def crossings(frequency, gain):
     return result
 
 
-def gain_margins(frequency, gain, start):
-    # Phase crossings of -180 + 360 k degrees at or above start, as (margin, frequency).
-    # Unwrapped phase moves less than half a turn a step, so a step crosses one boundary at most.
+def gain_margins(frequency, gain):
+    # Phase crossings of -180 + 360 k degrees, as (margin, frequency). Unwrapped phase moves
+    # less than half a turn a step, so a step crosses one boundary at most.
     turns = (phase_degrees(gain) + 180) / 360
     level = 20 * np.log10(abs(gain))
     result = []
@@ -99,8 +99,7 @@ def gain_margins(frequency, gain, start):
         boundary = max(np.floor(turns[k]), np.floor(turns[k + 1]))
         fraction = (boundary - turns[k]) / (turns[k + 1] - turns[k])
         log_frequency = np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k])
-        if 10 ** log_frequency >= start:
-            result.append((-level[k] - fraction * (level[k + 1] - level[k]), 10 ** log_frequency))
+        result.append((-level[k] - fraction * (level[k + 1] - level[k]), 10 ** log_frequency))
     return result
 
 
@@ -120,20 +119,37 @@ def measure(label, path):
     if not found:
         fail(f"{label}: |T| never crosses 0 dB between {frequency[0]:g} and {frequency[-1]:g} Hz")
     margin, xover = min(found)
-
-    # Gain margin is taken only above the first 0 dB crossing, because a conditionally stable
-    # loop can pass -180 deg below it with gain to spare. A loop already past -180 deg at that
-    # crossing is unstable, and its margin is the negative one of the last -180 deg crossing
-    # below it. A record with neither is refused rather than passed without a margin.
     start = found[0][1]
-    margins = gain_margins(frequency, gain, start)
-    if not margins and found[0][0] < 0:
-        margins = [item for item in gain_margins(frequency, gain, frequency[0]) if item[1] < start][-1:]
+    phase_crossings = gain_margins(frequency, gain)
+
+    # GAIN MARGIN
+    # A crossover past -180 deg makes the loop unstable, and its margin is the negative one at
+    # the last -180 deg crossing below it. Crossings above are then ignored, because a phase
+    # that floors near -540 deg in the GHz range crosses again where |T| is far below 0 dB.
+    # Otherwise only crossings above the first crossover count, so a conditionally stable
+    # loop that dips past -180 deg with gain to spare keeps its upper margin. A record with
+    # neither is refused rather than passed without a margin.
+    unstable = [crossover for crossover_margin, crossover in found if crossover_margin < 0]
+    margins = []
+    for crossover in unstable:
+        below = [item for item in phase_crossings if item[1] < crossover]
+        if not below:
+            fail(f"{label}: phase never crosses -180 deg below the unstable 0 dB crossing at"
+                 f" {crossover:g} Hz between {frequency[0]:g} and {frequency[-1]:g} Hz ({path})")
+        margins.append(below[-1])
+    if not unstable:
+        margins = [item for item in phase_crossings if item[1] >= start]
     if not margins:
         fail(f"{label}: phase never crosses -180 deg above the 0 dB crossing at {start:g} Hz"
              f" between {frequency[0]:g} and {frequency[-1]:g} Hz ({path})")
     gain_margin, gain_frequency = min(margins)
-    return margin, xover, 20 * np.log10(abs(gain[0])), gain_margin, gain_frequency
+
+    # LOWER GAIN MARGIN
+    # The gain a conditionally stable loop may lose before a dip below its crossover reaches
+    # 0 dB, as a positive figure, or None where the phase does not dip there.
+    dips = [(-item[0], item[1]) for item in phase_crossings if item[1] < start and item[0] < 0]
+    lower = min(dips) if dips and not unstable else None
+    return margin, xover, 20 * np.log10(abs(gain[0])), gain_margin, gain_frequency, lower
 
 
 def main(argv=None):
@@ -153,18 +169,26 @@ def main(argv=None):
 
     # FIGURES
     results = {label: measure(label, path) for label, path in loops.items()}
-    for label, (margin, xover, gain_db, gain_margin, gain_frequency) in results.items():
+    for label, (margin, xover, gain_db, gain_margin, gain_frequency, lower) in results.items():
         print(f"pm_{label}_deg = {margin:.6g}")
         print(f"xover_{label}_mhz = {xover / 1e6:.6g}")
         print(f"gain_{label}_db = {gain_db:.6g}")
         print(f"gm_{label}_db = {gain_margin:.6g}")
         print(f"gm_{label}_mhz = {gain_frequency / 1e6:.6g}")
+        if lower:
+            print(f"gm_low_{label}_db = {lower[0]:.6g}")
+            print(f"gm_low_{label}_mhz = {lower[1] / 1e6:.6g}")
     margin, xover = min(result[:2] for result in results.values())
     print(f"pm_deg = {margin:.6g}")
     print(f"xover_mhz = {xover / 1e6:.6g}")
-    gain_margin, gain_frequency = min(result[3:] for result in results.values())
+    gain_margin, gain_frequency = min(result[3:5] for result in results.values())
     print(f"gm_db = {gain_margin:.6g}")
     print(f"gm_mhz = {gain_frequency / 1e6:.6g}")
+    lowers = [result[5] for result in results.values() if result[5]]
+    if lowers:
+        lower_margin, lower_frequency = min(lowers)
+        print(f"gm_low_db = {lower_margin:.6g}")
+        print(f"gm_low_mhz = {lower_frequency / 1e6:.6g}")
     if gain_labels:
         print(f"gain_db = {min(results[label][2] for label in gain_labels):.6g}")
 
