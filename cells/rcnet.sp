@@ -9,9 +9,10 @@ xmilp   lpb   lp    vdd   vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 a
 
 * INPUT RESISTORS, 40 KOHM, 80 KOHM IN LP
 * Two segments a side. The lp switch shorts the one at the virtual ground,
-* where it sees only millivolts, and the first segment is short by the
-* switch's on-resistance (35 Ohm at tt: 40 um at Vgs 1.2 V less its body
-* effect), so full band stays 40 kOhm; the second segment makes lp 80 kOhm.
+* where it sees only millivolts. The first segment is 67 Ohm short, the
+* switch's 35 Ohm at tt and 32 Ohm more that the ac bench asked for, so
+* full band keeps the unity-gain frequency of a single 40 kOhm resistor.
+* The second segment makes lp 80 kOhm.
 * Fingers of 10 um: the ss model's 5 um bin at l = 0.15 stops on a negative
 * Pclm. No capacitor changes its charge at a toggle.
 xrinp1  inp   midp  vss   sky130_fd_pr__res_high_po_1p41 l=172.22

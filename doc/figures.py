@@ -137,7 +137,8 @@ def figure(value):
 
 
 def typical(lines):
-    found = [value for where, value in lines if where == "tt"]
+    # "tt", or "tt" and the row's parameters, but no mismatch sample
+    found = [value for where, value in lines if where.split()[0] == "tt" and "sample" not in where.split()]
     if not found:
         return ""
     low, high = figure(min(found)), figure(max(found))

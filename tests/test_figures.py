@@ -47,7 +47,14 @@ def test_min_typ_max_in_both_orders(tmp_path):
     assert result["current"] == ["current", "at most 1.7", "0.5432", "0.9876", "1.234", "mA", "drawn core"]
     assert result["mismatch"] == ["mismatch", "at most 15", "0.8750", "", "7.125", "mV", "drawn core"]
     assert result["margin"] == ["margin", "at least 50", "58.67", "64.61 to 81.30", "81.30", "mV", "schematic"]
-    assert list(result) == ["gain", "current", "mismatch", "model_gap", "margin"]
+    assert list(result) == ["gain", "current", "mismatch", "band", "band_mismatch", "model_gap", "margin"]
+
+
+def test_typical_at_parameters(tmp_path):
+    # A row run at parameters takes its typical value from every tt line that is not a sample
+    result = rows(table(tmp_path))
+    assert result["band"] == ["band", "at least 0.8", "0.8500", "0.9960 to 2.000", "2.000", "MHz", "drawn core"]
+    assert result["band_mismatch"] == ["band_mismatch", "at most 15", "0.5000", "", "1.500", "mV", "drawn core"]
 
 
 def test_heading_and_rows_without_value(tmp_path):
