@@ -4,6 +4,7 @@ Operating margins: Vds over Vdsat of every saturated device, balanced and at bot
 
 .param vdd=1.8
 .param lp=0
+.csparam lp={lp}
 
 vdd     vdd    0      {vdd}
 vena    ena    0      {vdd}
@@ -41,6 +42,14 @@ set devices = ( $devices xcore.xcmfb.xmtb1.msky130_fd_pr__pfet_01v8_lvt xcore.xc
 set devices = ( $devices xcore.xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xmsnka.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmsnkb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xcmfb.xmcsa.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmcsb.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmmira.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xcmfb.xmmirb.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2p.msky130_fd_pr__pfet_01v8_lvt xcore.xcmfb.xm2n.msky130_fd_pr__pfet_01v8_lvt )
+
+* LP TWINS
+* The half-current twins and the replica's twins carry current only in lp.
+* Their switches sit in triode like xmcr.
+if lp > 0.5
+  set devices = ( $devices xbias.xmp0h.msky130_fd_pr__pfet_01v8_lvt )
+  set devices = ( $devices xbias.xmcvh.msky130_fd_pr__nfet_01v8 xbias.xmckh.msky130_fd_pr__nfet_01v8 )
+end
 
 * REFERENCE FEED
 set feed = ( xcore.xcmfb.xmshc.msky130_fd_pr__nfet_01v8 xcore.xcmfb.xmfcna.msky130_fd_pr__nfet_01v8_lvt xcore.xcmfb.xmfcnb.msky130_fd_pr__nfet_01v8_lvt )

@@ -33,14 +33,15 @@ xry     ny    vss   vss   sky130_fd_pr__res_high_po_1p41 l=85.07
 xmp0    vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 
 * HALF CURRENT
-* In lp a twin of each PMOS diode joins it through a switch in its drain, so
-* every current mirrored from vbp, vbpc and (through xmp1) vbn halves at the
-* same densities. The switch carries 5 uA, and its drop only lowers the
-* twin's Vsd.
+* In lp a twin of the PMOS reference joins it through a switch in its drain,
+* so every current mirrored from vbp, and through xmp1 from vbn, halves at
+* the same densities. The switch carries 5 uA, and its drop only lowers the
+* twin's Vsd. The cascode gate's diode keeps its full current, so the
+* sources keep the Vsd they have in full band. With a twin there too, every
+* margin shrank by the square root of two and the sources kept 46 mV at
+* ss_cold.
 xmp0h   p0h   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xmslp0  p0h   lpb   vbp   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpbh   pbh   vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmslpb  pbh   lpb   vbpc  vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS CASCODE GATE
 * A diode at twenty times the cascodes' current density. The sources keep
@@ -77,12 +78,13 @@ xmcq    vmc   vmc   rd    cx   sky130_fd_pr__pfet_01v8_lvt l=2 w=160 nf=16 ad=23
 xmcv    vmc   vbn   vss   vss  sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 1.5 uA
 
 * REPLICA CURRENT IN LP
-* Twins of xmcv and xmck join in lp, so the replica keeps its 1.5 uA while
-* vbn halves. At half the current Rc rose by about the square root of two
-* and the common-mode loop kept 8.8 dB of gain margin at sf_cold.
-xmcvh   vmc   vbn   cvh   vss  sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Twins of xmcv and xmck join in lp, so the replica keeps three quarters of
+* its 1.5 uA while vbn halves. Rc falls as the replica's current rises, and
+* three quarters balances the common-mode loop's gain margin at sf_cold
+* against its phase margin at fs_hot (11.8 dB and 58.7 deg in lp).
+xmcvh   vmc   vbn   cvh   vss  sky130_fd_pr__nfet_01v8 l=4 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmscv   cvh   lp    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmckh   fd    vbn   ckh   vss  sky130_fd_pr__nfet_01v8 l=4 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmckh   fd    vbn   ckh   vss  sky130_fd_pr__nfet_01v8 l=4 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmsck   ckh   lp    vss   vss  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OFF CLAMPS
