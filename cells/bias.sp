@@ -49,13 +49,10 @@ xmslp0  p0h   lpb   vbp   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.1
 xmpb    vbpc  vbpc  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS SINK GATE, WIDE SWING
-* Four times iref, so the 45 pF of sink gates on vbn charges in under a
-* microsecond at wake-up. At one iref vbn lagged vbp by 2 us and the outputs
-* went to vdd before the sinks turned on.
-xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=112 nf=16 ad=16.24 as=17.4 pd=116.64 ps=124.62
-xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=80 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61
+xmp1    p2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt l=2 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmpc1   nref  vbpc  p2    vdd  sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnc0   nref  vbnc  n0    vss  sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn0    n0    nref  vss   vss  sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrfn    nref  vbn   vss   sky130_fd_pr__res_high_po_0p69 l=20.38    ; line filter, no DC current
 
 * MC GATE

@@ -13,16 +13,18 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import sine  # noqa: E402
 from common_mode import Conversion, waveform  # noqa: E402
 from integrator import Integrator, distortion  # noqa: E402
-from ota import Ota, fit_residual, noise_fit, norton, pole_frequency  # noqa: E402
-from records import ModelError, admittances, at_frequency, coverage, printed, static_curve, table  # noqa: E402
+from ota import Ota, fit_residual, noise_fit, norton, output_charge, pair_curve, pole_frequency  # noqa: E402
+from records import (ModelError, admittances, at_frequency, coverage, printed, shorted_curve,  # noqa: E402
+                     static_curve, table)
 
 # BLOCK RUNS
 # Each deck is run at the corner that signoff gives, with its models and cells,
 # and in the band that SIGNOFF_LP gives (lp = 0 when it is unset).
-CM_LEVELS = 9            # operating points of the common-mode conversion deck
+CM_LEVELS = 9            # levels of the common-mode conversion deck and of the output drive at swing
 DECKS = {
-    "transfer": ("benches/model/transfer.sp", ["transfer_40k.dat", "transfer_160k.dat"]),
-    "core_ac": ("benches/model/core_ac.sp", ["core_gate.dat", "core_out.dat", "core_fold.dat"]),
+    "transfer": ("benches/model/transfer.sp", ["transfer_40k.dat", "transfer_160k.dat", "transfer_short.dat"]),
+    "core_ac": ("benches/model/core_ac.sp", ["core_gate.dat", "core_out.dat", "core_fold.dat"]
+                + [f"core_swing_{i}.dat" for i in range(1, CM_LEVELS + 1)]),
     "core_noise": ("benches/model/core_noise.sp", ["noise.dat", "noise_fold.dat"]),
     "passives": ("benches/model/passives.sp", []),
     "cm_swing": ("benches/model/cm_swing.sp", [f"cm_swing_{i}.dat" for i in range(1, CM_LEVELS + 1)]),
@@ -123,9 +125,20 @@ def build(folder, passives_log, temperature):
     grid = np.linspace(-swing, swing, 161)
     curves = {name: static_curve(record, grid) for name, record in records.items()}
     (gate_low, common_low), (gate_high, _) = curves["transfer_40k.dat"], curves["transfer_160k.dat"]
-    transconductance, zero_input = norton(grid, gate_low, TRANSFER_LOADS["transfer_40k.dat"],
-                                          gate_high, TRANSFER_LOADS["transfer_160k.dat"])
-    misfit = fit_residual(grid, gate_low, TRANSFER_LOADS["transfer_40k.dat"], transconductance, zero_input)
+
+    # PAIR, THEN OUTPUT STAGE
+    # The two loads are fitted against the pair's drive p(vg), not the gate
+    # voltage, so that gm(vd) and I0(vd) hold only what the swing does.
+    short_run = table(Path(folder) / "transfer_short.dat", ("time", "vg", "iout"))
+    gate_span, gate_curve, pair_misfit = pair_curve(*shorted_curve(short_run))
+    if pair_misfit > FIT_TOLERANCE:
+        fail(f"the pair's curve misfits the shorted transfer by {100 * pair_misfit:.2f} % of its range")
+    if max(np.max(abs(gate_low)), np.max(abs(gate_high))) > gate_span:
+        fail(f"the loaded transfers reach gate voltages beyond the shorted one's +/-{1e3 * gate_span:.2f} mV")
+    drive_low, drive_high = (chebyshev.chebval(gate / gate_span, gate_curve) for gate in (gate_low, gate_high))
+    transconductance, zero_input = norton(grid, drive_low, TRANSFER_LOADS["transfer_40k.dat"],
+                                          drive_high, TRANSFER_LOADS["transfer_160k.dat"])
+    misfit = fit_residual(grid, drive_low, TRANSFER_LOADS["transfer_40k.dat"], transconductance, zero_input)
     if misfit > FIT_TOLERANCE:
         fail(f"the Norton current misfits the transfer by {100 * misfit:.2f} % of its range")
 
@@ -133,6 +146,7 @@ def build(folder, passives_log, temperature):
     output_run = table(Path(folder) / "core_out.dat", ("frequency", "iout"))
     fold_run = table(Path(folder) / "core_fold.dat", ("frequency", "iout"))
     small = admittances(gate_run, output_run, 1.0)
+    charge_span, charge = output_charge(*swing_capacitance(folder, FREQUENCY))
     gm_pair = pair_transconductance(gate_run, fold_run, FREQUENCY)
 
     # NOISE, ONE REFERRAL
@@ -161,8 +175,12 @@ def build(folder, passives_log, temperature):
         transconductance=transconductance,
         zero_input_current=zero_input,
         offset=offset,
+        gate_span=gate_span,
+        gate_curve=gate_curve,
         input_capacitance=at_frequency(small["frequency"], small["cin"], FREQUENCY),
         output_capacitance=at_frequency(small["frequency"], small["cout"], FREQUENCY),
+        charge_span=charge_span,
+        output_charge=charge,
         pole=pole_frequency(small["frequency"], small["gm"], 10e6),
         white_noise=white,
         flicker_corner=corner,
@@ -188,6 +206,19 @@ def build(folder, passives_log, temperature):
         temperature=temperature + 273.15,
     )
     return integrator, misfit, noise_misfit, noise_points
+
+
+def swing_capacitance(folder, frequency):
+    # Output capacitance a side at each differential level, from the output
+    # drive's admittance as admittances() reads it
+    levels, capacitance = [], []
+    for i in range(1, CM_LEVELS + 1):
+        run = table(Path(folder) / f"core_swing_{i}.dat", ("frequency", "level_v", "iout"))
+        admittance = -2 * run["iout"]
+        levels.append(run["level_v"][0])
+        capacitance.append(at_frequency(run["frequency"], admittance.imag / (2 * np.pi * run["frequency"]),
+                                        frequency))
+    return levels, capacitance
 
 
 def pair_transconductance(gate_run, fold_run, frequency):

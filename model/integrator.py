@@ -53,8 +53,9 @@ class Integrator:
 
     # PERIODIC STEADY STATE
     # Harmonic balance on the output samples over one period: the input equation
-    # gives vg from vd in each harmonic, the OTA's current is taken in time, and
-    # Newton's method zeroes the output equation.
+    # gives vg from vd in each harmonic, the OTA's current and its output charge
+    # beyond Co vd are taken in time, and Newton's method zeroes the output
+    # equation.
     def steady_state(self, amplitude, frequency, samples=64, iterations=30):
         ota = self.ota
         harmonic = np.arange(samples // 2 + 1)
@@ -73,6 +74,7 @@ class Integrator:
             output = np.fft.rfft(samples_out)
             vg = np.fft.irfft(gate(output) * lag, samples)
             current = np.fft.rfft(2 * ota.current(vg, samples_out))
+            current -= s * np.fft.rfft(ota.extra_charge(samples_out))
             return np.fft.irfft(current - y_out * output + s * self.cf * gate(output), samples)
 
         start = np.fft.irfft(self.transfer(frequency * harmonic) * source, samples)

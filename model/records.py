@@ -53,10 +53,11 @@ def printed(text, names, source):
 
 
 # STATIC TRANSFER
-def branches(record):
+def branches(record, names=("vg", "vd", "vcm")):
     # The gate triangle runs down, up and down again: the longest rising and the
-    # longest falling branch, each as (gate, output, common mode).
-    gate, output, common = record["vg"], record["vd"], record["vcm"]
+    # longest falling branch, each as a tuple of the named columns, the gate
+    # first and the second column the one measured for length.
+    gate = record[names[0]]
     slope = np.sign(np.diff(gate))
     turns = np.flatnonzero(np.diff(slope) != 0) + 1
     edges = np.concatenate(([0], turns, [len(gate) - 1]))
@@ -65,7 +66,7 @@ def branches(record):
         if stop - start < 10 or slope[start] == 0:
             continue
         part = slice(start, stop + 1)
-        branch = (gate[part], output[part], common[part])
+        branch = tuple(record[name][part] for name in names)
         (rising if slope[start] > 0 else falling).append(branch)
     if not rising or not falling:
         raise ModelError("the transfer record holds no rising and falling branch of the gate triangle")
@@ -95,6 +96,26 @@ def static_curve(record, grid):
     gate_mean = (curves[0][0] + curves[1][0]) / 2
     common_mean = (curves[0][1] + curves[1][1]) / 2
     return gate_mean, common_mean
+
+
+def shorted_curve(record, points=401):
+    # Output current against gate voltage with the outputs shorted, the two
+    # branches averaged, over the gate range that both cover. Only the odd part
+    # is kept, because the servo takes out the offset and the Norton fit holds
+    # what is even in the output.
+    parts = branches(record, ("vg", "iout"))
+    reach = min(min(-np.min(gate), np.max(gate)) for gate, _ in parts)
+    if not reach > 0:
+        raise ModelError("the shorted transfer does not cross balance")
+    grid = np.linspace(-reach, reach, points)
+    curves = []
+    for gate, current in parts:
+        order = np.argsort(gate)
+        if np.any(np.diff(gate[order]) <= 0):
+            raise ModelError("the gate voltage repeats along a branch of the shorted transfer")
+        curves.append(np.interp(grid, gate[order], current[order]))
+    mean = (curves[0] + curves[1]) / 2
+    return grid, (mean - mean[::-1]) / 2
 
 
 # SMALL SIGNAL

@@ -11,20 +11,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
 from common_mode import Conversion, waveform  # noqa: E402
 from integrator import Integrator, distortion, line  # noqa: E402
-from ota import BOLTZMANN, Ota, noise_fit, norton, pole_frequency  # noqa: E402
-from records import ModelError, admittances, printed, static_curve, table  # noqa: E402
+from ota import BOLTZMANN, Ota, noise_fit, norton, output_charge, pair_curve, pole_frequency  # noqa: E402
+from records import ModelError, admittances, printed, shorted_curve, static_curve, table  # noqa: E402
 
 from ngspice_case import run_case  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 SWING = 0.8
+GATE_SPAN = 0.05
 
 
-def make_ota(gm=-1.2e-3, conductance=0.0, cubic=0.0, square=0.0, white=0.0, cin=0.0, cout=0.0, pole=1e15):
-    # Norton current I = gm vg - conductance vd - cubic vd^3 + square vd^2, per side
+def gate_series(pair_cubic):
+    # p(vg) = vg + pair_cubic vg^3 on vg / GATE_SPAN
+    return chebyshev.poly2cheb([0.0, GATE_SPAN, 0.0, pair_cubic * GATE_SPAN ** 3])
+
+
+def make_ota(gm=-1.2e-3, conductance=0.0, cubic=0.0, square=0.0, white=0.0, cin=0.0, cout=0.0, pole=1e15,
+             pair_cubic=0.0, cout_square=0.0):
+    # Norton current I = gm p(vg) - conductance vd - cubic vd^3 + square vd^2, per side, and
+    # output capacitance cout + cout_square vd^2
     zero_input = chebyshev.poly2cheb([0.0, -conductance * SWING, square * SWING ** 2, -cubic * SWING ** 3])
+    charge = chebyshev.poly2cheb([0.0, 0.0, 0.0, cout_square * SWING ** 3 / 3])
     return Ota(swing=SWING, transconductance=np.array([gm]), zero_input_current=zero_input, offset=0.0,
-               input_capacitance=cin, output_capacitance=cout, pole=pole, white_noise=white,
+               gate_span=GATE_SPAN, gate_curve=gate_series(pair_cubic),
+               input_capacitance=cin, output_capacitance=cout, charge_span=SWING, output_charge=charge,
+               pole=pole, white_noise=white,
                flicker_corner=0.0, flicker_exponent=1.0, common_mode=np.array([0.0]))
 
 
@@ -74,6 +85,63 @@ def test_cubic_distortion_grows_with_amplitude_squared():
     small = distortion(integrator.sine(0.25, 1e6)[0])
     large = distortion(integrator.sine(0.5, 1e6)[0])
     assert large - small == pytest.approx(20 * math.log10(4), abs=0.3)
+
+
+def test_output_charge_third_harmonic_matches_perturbation():
+    # A linear OTA with an output capacitance of cout + a vd^2: the extra charge
+    # a vd^3/3 of the fundamental, A^3 a/12 at 3f, drives the linear circuit's
+    # output admittance there.
+    a, amplitude, frequency = 0.05e-12, 0.5, 1e6
+    ota = make_ota(conductance=1.3e-6, cin=0.8e-12, cout=1.3e-12, pole=140e6, cout_square=a)
+    integrator = make_integrator(ota)
+    out, _, _ = integrator.sine(amplitude, frequency)
+    s = 2j * np.pi * 3 * frequency
+    y_gate = 1 / 40.5e3 + s * (1.88e-12 + 0.8e-12)
+    gm = -1.2e-3 / (1 + s / (2 * np.pi * 140e6))
+    y_out = 2 * 1.3e-6 + 1 / 40e3 + s * (2e-12 + 1.3e-12 + 1.88e-12)
+    admittance = y_out - (2 * gm + s * 1.88e-12) * s * 1.88e-12 / y_gate
+    fundamental = np.fft.rfft(out)[1] * 2 / len(out)
+    expected = -s * a * fundamental ** 3 / 12 / admittance
+    third = np.fft.rfft(out)[3] * 2 / len(out)
+    assert third == pytest.approx(expected, rel=0.02)
+    assert distortion(out) > -100
+
+
+def test_output_charge_from_capacitance_at_levels():
+    levels = np.linspace(-0.6, 0.6, 9)
+    span, series = output_charge(levels, 1.36e-12 + 0.2e-12 * levels ** 2 + 0.01e-12 * levels)
+    assert span == pytest.approx(0.6)
+    vd = np.array([-0.5, -0.2, 0.3, 0.55])
+    expected = 0.2e-12 * vd ** 3 / 3 + 0.01e-12 * vd ** 2 / 2
+    assert np.allclose(chebyshev.chebval(vd / span, series), expected, rtol=1e-9, atol=1e-25)
+    with pytest.raises(ModelError, match="levels"):
+        output_charge(levels[:5], np.full(5, 1.36e-12))
+    with pytest.raises(ModelError, match="positive"):
+        output_charge(levels, np.where(levels == 0, np.nan, 1.36e-12))
+
+
+def test_swing_capacitance_reads_the_deck_files(tmp_path):
+    frequency = np.geomspace(1e5, 1e7, 11)
+    levels = np.linspace(-0.6, 0.6, 9)
+    for i, level in enumerate(levels, start=1):
+        capacitance = 1.36e-12 + 0.2e-12 * level ** 2
+        current = -0.5j * 2 * np.pi * frequency * capacitance     # ngspice's sign, as in admittances()
+        rows = [" frequency level_v iout iout"]
+        rows += [f" {f:.8e} {level:.8e} {c.real:.8e} {c.imag:.8e}" for f, c in zip(frequency, current)]
+        (tmp_path / f"core_swing_{i}.dat").write_text("\n".join(rows) + "\n")
+    read_levels, capacitance = bench.swing_capacitance(tmp_path, 1e6)
+    assert np.allclose(read_levels, levels)
+    assert np.allclose(capacitance, 1.36e-12 + 0.2e-12 * levels ** 2, rtol=1e-6)
+    (tmp_path / "core_swing_4.dat").write_text(" frequency level_v iout iout\n 1e5 -0.15 nan\n")
+    with pytest.raises(SystemExit):
+        bench.swing_capacitance(tmp_path, 1e6)
+
+
+def test_output_charge_outside_its_runs_fails():
+    ota = make_ota(cout_square=0.05e-12)
+    ota.charge_span = 0.45
+    with pytest.raises(ModelError, match="output capacitance"):
+        make_integrator(ota).sine(0.5, 1e6)
 
 
 def test_steady_state_outside_the_transfer_fails():
@@ -127,6 +195,84 @@ def test_norton_recovers_transconductance_and_output_current():
     assert np.max(abs(chebyshev.chebval(x, zero_input) - zero)) < 1e-12
     swapped = norton(grid, gates[1], 160e3, gates[0], 40e3)
     assert np.allclose(swapped[0], transconductance) and np.allclose(swapped[1], zero_input)
+
+
+def shorted_record(pair_cubic, gm=-1.2e-3, span=GATE_SPAN, points=4000):
+    # The shorted transfer of a pair p(vg) = vg + pair_cubic vg^3, with an offset
+    # current that the odd part must drop
+    time = np.linspace(0, 52e-6, points)
+    gate = np.interp(time, [0, 2e-6, 12e-6, 32e-6, 52e-6], [0, 0, -span, span, -span])
+    return {"time": time, "vg": gate, "iout": gm * (gate + pair_cubic * gate ** 3) + 3e-8}
+
+
+def balance(ota, vd, rload):
+    # Gate voltage that drives vd into rload a side, from the Norton current
+    current = vd / (2 * rload) - chebyshev.chebval(vd / SWING, ota.zero_input_current)
+    gate = current / ota.gm(vd)
+    for _ in range(30):
+        gate = gate - (ota.current(gate, vd) - vd / (2 * rload)) / (ota.gm(vd) * (1 + 3 * PAIR_CUBIC * gate ** 2))
+    return gate
+
+
+PAIR_CUBIC = -40.0
+
+
+def test_pair_curve_from_the_shorted_transfer():
+    span, series, misfit = pair_curve(*shorted_curve(shorted_record(PAIR_CUBIC)))
+    assert span == pytest.approx(GATE_SPAN, rel=1e-3)
+    assert misfit < 1e-6
+    gate = np.array([-0.03, -0.01, 0.005, 0.02])
+    assert np.allclose(chebyshev.chebval(gate / span, series), gate + PAIR_CUBIC * gate ** 3, rtol=0, atol=1e-9)
+    # the compression at 20 mV is 1.6 percent, and a halved or flipped k3 misses it
+    compression = 1 - chebyshev.chebval(0.02 / span, series) / 0.02
+    assert compression == pytest.approx(0.016, rel=1e-3)
+
+
+def test_norton_against_the_pair_drive_leaves_a_flat_gm():
+    # Transfers of a pair that compresses and an output stage with a flat gm: the
+    # fit against the pair's drive returns that flat gm, and the fit against the
+    # gate voltage alone puts the pair's compression into gm(vd)
+    truth = make_ota(conductance=1.3e-6, cubic=2e-6, pair_cubic=PAIR_CUBIC)
+    grid = np.linspace(-SWING, SWING, 161)
+    gates = [np.array([balance(truth, vd, load / 2) for vd in grid]) for load in (40e3, 160e3)]
+    span, series, _ = pair_curve(*shorted_curve(shorted_record(PAIR_CUBIC)))
+    drives = [chebyshev.chebval(gate / span, series) for gate in gates]
+    transconductance, zero_input = norton(grid, drives[0], 40e3, drives[1], 160e3)
+    gm = chebyshev.chebval(grid / SWING, transconductance)
+    assert np.max(abs(gm / -1.2e-3 - 1)) < 1e-6
+    assert np.max(abs(chebyshev.chebval(grid / SWING, zero_input)
+                      - chebyshev.chebval(grid / SWING, truth.zero_input_current))) < 1e-11
+    lumped = chebyshev.chebval(grid / SWING, norton(grid, gates[0], 40e3, gates[1], 160e3)[0])
+    assert lumped[-1] / lumped[80] < 0.995
+
+
+def test_shorted_transfer_garbled_fails():
+    record = shorted_record(PAIR_CUBIC)
+    rising = {key: value[(record["time"] > 12e-6) & (record["time"] < 32e-6)] for key, value in record.items()}
+    with pytest.raises(ModelError, match="rising and falling"):
+        shorted_curve(rising)
+    with pytest.raises(KeyError):
+        shorted_curve({"time": record["time"], "vg": record["vg"], "vd": record["iout"]})
+    with pytest.raises(ModelError, match="slope"):
+        pair_curve(*shorted_curve(dict(record, iout=1e-3 * record["vg"] ** 2)))
+    with pytest.raises(ModelError, match="cross balance"):
+        shorted_curve(dict(record, vg=abs(record["vg"]) + 1e-3))
+
+
+def test_current_through_the_pair_drive():
+    ota = make_ota(gm=-1.2e-3, pair_cubic=PAIR_CUBIC)
+    assert ota.current(0.02, 0.0) == pytest.approx(-1.2e-3 * 0.02 * (1 - 0.016), rel=1e-9)
+    assert ota.current(-0.02, 0.3) == pytest.approx(1.2e-3 * 0.02 * (1 - 0.016), rel=1e-9)
+    with pytest.raises(ModelError, match="pair"):
+        ota.current(0.06, 0.0)
+
+
+def test_gain_takes_the_pair_slope_at_balance():
+    ota = make_ota(gm=-1.2e-3, conductance=1.3e-6, pair_cubic=PAIR_CUBIC)
+    gate = balance(ota, 0.5, 40e3)
+    expected = 1.2e-3 * (1 + 3 * PAIR_CUBIC * gate ** 2) / (1 / 80e3 + 1.3e-6)
+    assert ota.gain(0.5, 40e3) == pytest.approx(expected, rel=1e-9)
+    assert ota.gain(0.5, 40e3) / ota.gain(0.0, 40e3) == pytest.approx(1 + 3 * PAIR_CUBIC * gate ** 2, rel=1e-6)
 
 
 def test_norton_with_equal_loads_fails():

@@ -55,5 +55,23 @@ alter iinjn acphase = 180
 ac dec 10 10k 100meg
 let iout = i(vout)
 wrdata core_fold.dat iout
+
+* OUTPUT DRIVE AT SWING
+* vout holds the outputs at each differential level and drives them there.
+* The output capacitance grows toward the peaks, and the model takes its
+* charge against the swing from these runs. The loop counts with a string,
+* because a vector made before it drops out of sight at the next analysis.
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vout ac = 1
+set levels = ( -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6 )
+foreach label 1 2 3 4 5 6 7 8 9
+  set level = $levels[$label]
+  alter vout dc = $level
+  ac dec 5 100k 10meg
+  let iout = i(vout)
+  let level_v = $level + 0*real(iout)
+  wrdata core_swing_{$label}.dat level_v iout
+end
 .endc
 .end

@@ -32,7 +32,9 @@ This IP is the first active-RC integrator of a continuous-time delta-sigma ADC i
         +---------+
 ```
 
-The drawn core (ota_core) contains the ota and cmfb blocks. The rcnet block contains the input resistors (Rin) and the feedback capacitors (Cf), one of each a side.
+The drawn core (ota_core) contains the ota and cmfb blocks. The rcnet block contains the input resistors (Rin, two segments a side with the lp switch) and the feedback capacitors (Cf), and the output clamps of the off state. The bias block holds the mode logic for the lines: the off clamps, the half-current twin of the PMOS reference and the twins of Mc's gate replica.
+
+Two pins set the mode. With ena low the IP is off: every bias line is at its off rail, the outputs are held at vss and the IP draws leakage only. With lp high it runs in the low-power half band: Rin doubles to 80 kOhm a side and every bias current halves, for 1.0 MHz and 0.39 mA at tt. The datasheet gives the modes' behaviour, wake-up and toggling included.
 
 ## Results
 
@@ -90,7 +92,7 @@ signoff/pending lists the figures that are not met at the crossings of the speci
 
 ## Model
 
-The model describes the OTA as a Norton current against its gate voltage and output swing, taken from its static transfer into two loads, with its input and output capacitance and transconductance pole from small-signal runs and its noise as white plus flicker from .noise. The integrator around it (Rin, Cf, the 500 Ohm source and the next stage) is solved by harmonic balance for the THD, and the dynamic range counts the two input resistors once and the OTA's noise over the signal gain. The model bench (`signoff sim signoff/integrator.toml model`) simulates every parameter at the corner in hand, then runs the transistor sine and prints model THD less transistor THD (thd_error_db) and the dynamic range (dr_db). The design notes give its agreement at each corner.
+The model runs in either band, from block runs in that band. It describes the OTA as a Norton current against its gate voltage and output swing, taken from its static transfer into two loads, with its input and output capacitance and transconductance pole from small-signal runs and its noise as white plus flicker from .noise. The integrator around it (Rin, Cf, the 500 Ohm source and the next stage) is solved by harmonic balance for the THD, and the dynamic range counts the two input resistors once and the OTA's noise over the signal gain. The model bench (`signoff sim signoff/integrator.toml model`) simulates every parameter at the corner in hand, then runs the transistor sine and prints model THD less transistor THD (thd_error_db) and the dynamic range (dr_db). The design notes give its agreement at each corner.
 
 ## Ports
 
@@ -103,7 +105,9 @@ The top subcircuit is `integrator`.
 | inp, inn | input | differential input, into the Rin resistors |
 | outp, outn | output | differential output at 0.6 V common mode, each swinging 0.35 to 0.85 V (1.0 Vpp differential) |
 | vcmref | input | 0.6 V common-mode reference, draws at most 50 nA (row vcmref_current) |
-| iref | input | 10 uA bias current, pushed into the pin by a source on vdd. The pin sits at Vgs + 0.2 V of an NMOS diode (0.92 V at tt, 1.00 V at ss_cold), which leaves the source at least 0.2 V (0.62 V at ss_cold) |
+| iref | input | 10 uA bias current, pushed into the pin by a source on vdd. The pin sits at Vgs + 0.2 V of an NMOS diode (0.92 V at tt, 1.00 V at ss_cold), which leaves the source at least 0.2 V (0.62 V at ss_cold). With ena low it sits near 0.1 V and the current flows to vss |
+| ena | input | 1.8 V CMOS, high is on |
+| lp | input | 1.8 V CMOS, high selects the low-power half band |
 
 ## Layout of the repository
 

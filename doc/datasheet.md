@@ -2,7 +2,9 @@
 
 The IP is the first integrator of a continuous-time delta-sigma modulator on SKY130, built from 1.8 V devices only. A fully differential folded-cascode OTA (pfet_01v8_lvt input pair, PMOS sources, NMOS cascode sink) is closed around two res_high_po input resistors (40 kOhm) and two cap_mim_m3_1 feedback capacitors (1.88 pF), for a unity-gain frequency of 2.0 MHz. The output common mode is held at the reference by a two-stage DDA loop. Its first stage is bridged by a transistor and capacitor (Mc and Cc), which add a zero and a pole, so the loop behaves as a single stage at high frequency and stays stable with the output pole very low.
 
-The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.062 mm2. The bias generator and the passives are delivered as schematics.
+Two CMOS pins set the mode. ena switches the whole IP off to leakage with its outputs held at vss, and lp selects a low-power half band (1.0 MHz, half the current), in which Rin doubles and every bias current halves.
+
+The OTA and its common-mode loop (ota_core) are drawn in Magic, 0.062 mm2. The bias generator and the passives, with their mode switches, are delivered as schematics.
 
 Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the three corners of the sign-off and at six process skews and cold corners (sf and fs at -40 C and 1.62 V and at 85 C and 1.98 V, tt at -40 C, ff at -40 C and 1.98 V, with high passives cold and low passives hot). Above its crossover the common-mode loop sits on a shelf 6 to 11 dB below 0 dB, whose height follows stage 2's gm times Rc. Mc's gate replica holds Rc within 8.4 to 12.4 kOhm over corners and skews, and a 0.2 pF bypass across each output shifter keeps the phase on the shelf.
 
@@ -16,6 +18,8 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 | outp, outn | output | differential output at the reference's common mode, 0.35 to 0.85 V each at 1.0 Vpp differential |
 | vcmref | input | 0.6 V common-mode reference. Its level shifter is fed by a mirror that tracks the shifter's sink, so it draws at most 50 nA |
 | iref | input | 10 uA bias current into the pin |
+| ena | input | 1.8 V CMOS, high is on. Low switches the IP off (see Modes) |
+| lp | input | 1.8 V CMOS, high selects the low-power half band, low the full band |
 
 ## Operating conditions
 
@@ -37,6 +41,23 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 - vcmref reaches the DDA through a level shifter whose feed tracks its sink, so the reference can have a high output impedance. The current it delivers is printed by the sine bench at every corner.
 - The output stage is a cascode and its gain falls into a resistive load. The next stage's 40 kOhm a side is counted in the sizing of Rin and Cf (the loaded OTA gain is about 90). A heavier load lowers the unity-gain frequency and raises the THD.
 - Start-up needs no circuit. The outputs settle within 5 mV of the reference within 10 us of the supply ramp at every corner.
+- ena and lp are driven rail to rail from the same supply. Each goes through an inverter inside the IP, so each pin is one gate load.
+
+## Modes
+
+| ena | lp | Mode | Unity-gain frequency | Supply current at tt |
+|---|---|---|---|---|
+| low | either | off | | leakage, 0.02 uA |
+| high | low | full band | 2.0 MHz | 0.77 mA |
+| high | high | low-power half band | 1.0 MHz | 0.39 mA |
+
+With ena low, vbp, vbpc and cmg are pulled to vdd and vbnc, vbn and vmc to vss, so every current source of the IP is off, and both outputs are held at vss. The iref current keeps flowing: it passes through the 10 kOhm filter of the vbnc line into the vbnc clamp, so the pin sits near 0.1 V and the reference source sees no change of load other than that. The reference may be switched off with the IP. vmc at vss leaves Mc fully on, so the common-mode loop has its zero from the first instant of wake-up.
+
+When ena rises, the outputs settle within 5 mV of the reference, and the differential within 5 mV of its final value, in 5 to 6 us in full band and 7 to 8 us in the low-power band. For the first 2 to 4 us both outputs move toward vdd, because the PMOS sources turn on as vbp falls, before vbn has charged the 45 pF of NMOS sink gates. The wake-up bench starts from the off state's own operating point and prints when the outputs, vmc and vbp settle.
+
+In the low-power half band a second res_high_po segment in each input resistor is switched in, so Rin is 80 kOhm and the unity-gain frequency halves. The lp switch sits at the virtual-ground end, where it sees only millivolts, and the segment in series with it is shortened by its on-resistance, so the full band keeps 40 kOhm. A twin of the PMOS reference diode halves every current mirrored from vbp and vbn. The cascode gate's diode keeps its full current, so the sources keep their full-band Vsd, and the replica that sets Mc's gate keeps three quarters of its current, so the common-mode loop keeps its margins. The signal rows of the low-power band are judged at 500 kHz.
+
+lp can be changed while the IP runs. With zero input the outputs settle within 5 mV in under 3 us. A change from lp to full band drives the output common mode up to 1.3 V away from the reference for about 1.5 us, while the PMOS currents rise ahead of the NMOS sinks, whose bias line is filtered, and a change into lp moves it by about 50 mV. lp should be changed while the outputs are not in use, for example between bursts.
 
 ## Figures
 

@@ -39,7 +39,32 @@ iref enters a single NMOS diode stacked on a 20 kOhm res_high_po. The pin sits a
 
 Two copies of the input leg (same device and resistor, gate on vbnc) each carry iref without any feedback, and the generator needs no start-up circuit. One feeds the PMOS reference xmp0, a plain diode at the sources' density. Its Vsd is its Vsg rather than the sources' 0.3 V, so every PMOS current sits a few percent low, and the NMOS family, fed by the cascoded copy xmp1, follows by the same ratio. The other feeds the PMOS cascode gate, a diode (1/0.5) at twenty times the cascodes' density. The sources keep Vsg(xmpb) - Vsg(cascode) of Vsd, which grows with their Vdsat over corners (R17). The correction current now stays within 36.7 to 37.5 uA over the three corners, against 33.3 to 40.1 uA in the first cut.
 
-Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower (an lvt NMOS pair with a PMOS mirror, 20 uA) copies cmg onto cx without drawing current from it, and a self-cascode (xmcr, 80/0.5, over xmcq, 160/2) carries 1.5 uA from cx down to vmc. xmcr runs in triode at 10 to 15 mV of Vsd, as Mc does at none, so the two share their short-channel effects. A sink on the mirror's diode side matches the replica's current, so both halves of the follower carry the same current, and cx sits within 2.1 mV of cmg at every corner and skew (margins bench on the schematic). Every device of the follower and the replica keeps at least 62 mV over its Vdsat at sf_cold (1.62 V, -40 C), where vmc sits at 0.14 V, and at least 74 mV at ss_cold, fs_hot, ff_hot and sf_hot (the margins bench with these devices read out, at this revision). The bias block gains a cmg port for it, which the top ties to the joined cmb/cmg net and the loop benches tie to the stage-2 side of their break.
+Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower (an lvt NMOS pair with a PMOS mirror, 20 uA) copies cmg onto cx without drawing current from it, and a self-cascode (xmcr, 80/0.5, over xmcq, 160/2) carries 1.5 uA from cx down to vmc. xmcr runs in triode at 10 to 15 mV of Vsd, as Mc does at none, so the two share their short-channel effects. A sink on the mirror's diode side matches the replica's current, so both halves of the follower carry the same current. The follower bench prints cx less cmg (follower_offset, a stretch row): -0.39 mV at tt and -0.86 mV at ff_hot with cmg from a diode of stage 2's size, and in the whole integrator at its operating point cx sits within 1.8 mV of cmg in full band and within 2.5 mV in lp (ff_hot, read from the operating points of the sine bench's deck). Every device of the follower and the replica keeps at least 62 mV over its Vdsat at sf_cold (1.62 V, -40 C), where vmc sits at 0.14 V, and at least 74 mV at ss_cold, fs_hot, ff_hot and sf_hot (the margins bench with these devices read out, at this revision). The bias block gains a cmg port for it, which the top ties to the joined cmb/cmg net and the loop benches tie to the stage-2 side of their break.
+
+## Modes
+
+ena and lp each go through an inverter (nfet 1/0.15, pfet 2/0.15) in every cell that uses them, so bias and rcnet each take the pins and make their own levels. No switch sits in the drawn core.
+
+With ena low, PMOS clamps pull vbp, vbpc and cmg to vdd and NMOS clamps pull vbnc, vbn and vmc to vss (R26), and two NMOS clamps in rcnet hold the outputs at vss. Every current source is then off at both ends. iref flows through xrfc into the vbnc clamp, so the benches' mirror keeps its 20 uA and the pin sits at 96 to 115 mV. The benches now hang that mirror on a supply of its own, so i(vdd) is the IP's own current (R28). The off-state bench reads 0.02 uA at tt and ss_cold and 0.24 uA at ff_hot, and outputs within 0.03 mV of vss (`signoff sim signoff/integrator.toml offstate` on this revision).
+
+The wake-up bench starts from the off state's operating point and raises ena. The outputs settle in 5.1 to 5.7 us in full band and 6.7 to 7.6 us in lp over the three corners, against 10 us (`signoff sim signoff/integrator.toml wakeup` on this revision). Both outputs first move toward vdd, because vbp reaches the PMOS sources while vbn is still charging the 45 pF of the sinks' gates from one iref (failure 40). A wake-up without the vmc clamp gave the same figures (vmc already sat low in the off state's operating point), so the clamp is kept for R26's reason and is not the planted fault.
+
+In lp, a twin of the PMOS reference (xmp0h) joins xmp0 through a switch in its drain, and every current mirrored from vbp, and through xmp1 from vbn, halves. The PMOS cascode gate's diode keeps its current, so the sources keep the Vsd they have in full band (failure 41). Mc's replica keeps three quarters of its current through two switched twins (failure 42). Rin gains a second segment a side, with the lp switch (nfet 40/0.15, 35 Ohm at tt, 16 to 93 Ohm over corners and skews) across the segment at the virtual ground. The first segment is 67 Ohm short, the switch's 35 Ohm and 32 Ohm that the ac bench asked for beyond it, so the full band reads 1.994 MHz at tt as before. Toggling Rin, and not Cf, changes no capacitor's charge (R27).
+
+At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and 0.45 mA.
+
+| figure, lp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cm_error at 500 kHz | 1.55 mV | 1.12 mV | 1.94 mV |
+| THD at 500 kHz | -80.1 dBc | -82.8 dBc | -77.5 dBc |
+| cm phase / gain margin | 76.9 deg / 14.4 dB | 91.7 deg / 13.0 dB | 61.8 deg / 13.5 dB |
+| saturation margin | 54.6 mV | 55.6 mV | 60.0 mV |
+| correction current | 19.5 uA | 20.4 uA | 19.2 uA |
+| wake-up | 6.85 us | 7.56 us | 6.75 us |
+
+(`signoff sim` of each bench at lp = 1 on this revision, the sine at fin = 500 kHz; margins on the schematic.) At the skews the common-mode loop keeps 58.7 deg (fs_hot) and 11.6 dB (sf_hot) in lp.
+
+A toggle of lp with the IP running settles within 2.7 us. Going from lp to full band, the output common mode leaves the reference by up to 1.26 V for about 1.5 us (0.97 to 1.26 V over the corners), because the PMOS currents double ahead of what the common-mode loop can correct. Going into lp it moves by 35 to 54 mV. The lp switches in rcnet are not the cause: a copy of the toggle deck at tt that toggled rcnet alone moved the common mode by 16 mV, and one that toggled bias alone, with the replica's twins held, by 0.99 V. vbn reaches the sinks through the 10 kOhm line filter xrfn and the 45 pF of their gates, about 0.45 us, while vbp moves the PMOS tail and sources directly. When every current doubles, the PMOS side leads by more than the 37 uA that stage 2 can take away, and the outputs rail until vbn catches up. Filtering vbp alike, or bypassing xrfn while the band changes, would shorten it and was not tried. The datasheet asks for lp to be changed while the outputs are not in use.
 
 ## Saturation margins
 
@@ -142,11 +167,11 @@ Each share is a hand estimate from the kit's mismatch constants (sigma of Vth = 
 | DDA pairs, 40/1 | 1.72 mV | offset of each pair halved, two pairs | 1.72 mV |
 | DDA split tails, 128/8 | 0.34 % of 10 uA | 0.71 of the tail difference reaches the drains, over 2 Gm_pair | 0.82 mV |
 | stage-1 sinks, 124/8 | 0.17 % of 22 uA | current difference over Gm1 | 0.65 mV |
-| stage-1 mirror, 8/2 with 40 kOhm | 1.5 % of 2.2 uA | current difference over Gm1 | 0.56 mV |
+| stage-1 mirror, 8/2 with 20 kOhm | 3.0 % of 2.2 uA | current difference over Gm1 | 1.1 mV |
 | level shifters, 30 kOhm and 26/8 | 0.40 % of 0.15 V | reference shifter in full, output shifters halved | 0.73 mV |
-| total | | | 2.2 mV |
+| total | | | 2.4 mV |
 
-The 20-seed run on the extracted core gives a worst seed of 4.45 mV against 15 mV, with a mean of 3.0 mV and a sigma of 1.1 mV for the largest error of each seed. The DDA pairs now dominate. A larger pair would load the 30 kOhm shifters and move their pole toward the crossover.
+The 20-seed run on the extracted core gives a worst seed of 4.45 mV against 15 mV, with a mean of 3.0 mV and a sigma of 1.1 mV for the largest error of each seed. The DDA pairs dominate, and the stage-1 mirror comes next since its degeneration went from 40 to 20 kOhm (failure 35), which about doubles its share. A larger pair would load the 30 kOhm shifters and move their pole toward the crossover.
 
 ## Noise
 
@@ -347,6 +372,14 @@ Each entry gives what was seen, its cause and the fix.
 37. The first planted fault for the Mc gate tracking (the cmg follower on vbnc) left the loop unstable at ss_cold, where loopgain.py refused the record, and signoff does not count a row that gave no value as caught. A loop that is already past -180 deg at its first 0 dB crossing now reports the negative gain margin of its last -180 deg crossing below it, so the fault fails cm_gain_margin with a figure at every corner. A record with no -180 deg crossing at all is still refused. Two other tracking slips (the replica on the follower's mirror diode, and the follower on vbp) cost phase margin at ff_hot but left the gain margin over 10 dB, so they were not used.
 38. Mc's group grew with its width and moved the quads and the bank's band, and the layout script stopped on hbus collisions (cmg against the band's levels, fa against vbnc). Mc is drawn as eight fingers of 5 um, the height it had at 5.4/0.5, so the column keeps its former levels.
 
+39. The first lp switches were nfet 10/0.15 in fingers of 5 um. A deck that read their on-resistance over corners stopped at ss and 85 C, where that bin's Pclm is negative and ngspice ends on the model check. The switches are 40/0.15 in fingers of 10 um, which also brings their resistance to 16 to 93 Ohm over corners and skews.
+40. The wake-up bench shows both outputs at vdd from about 2 to 4.5 us after ena rises, because vbn is charged only by xmp1's iref while the PMOS sources are already on. The branch from xmp1 to xmn0 was run at four times iref at the same densities, which settled the wake-up 1.3 us sooner at tt and 2.8 us sooner at ss_cold in lp for 30 uA. It also raised the 2 MHz common-mode line at tt from 0.490 to 0.504 mV, over its 0.5 mV row, once the wire estimates were in, so it was backed out. The wake-up meets its 10 us row without it (Modes).
+41. With a second twin on the PMOS cascode gate's diode, lp shrank every saturation margin by about the square root of two, and the PMOS sources kept 46.4 mV at ss_cold at the peaks. The correction current fell to 14.4 uA, 39 percent of its full-band value, not half. The cascode gate keeps its full-band current now, which gives 54.6 mV at worst and 19.2 to 20.6 uA (margins bench on the schematic, lp).
+42. In lp the replica of Mc's gate first ran at half its current, Rc rose, and the common-mode loop kept 8.8 dB of gain margin at sf_cold. Twins that kept the full current took fs_hot to 50.9 deg, and three quarters with the cascode-gate twin of failure 41 still in place gave 54.1 deg. With failure 41 mended, twins at three quarters keep 58.7 deg at fs_hot and 11.6 dB at sf_hot in lp.
+43. The follower of cmg could not be given a loop break. xmcd's gate is tied to cx inside bias, and the closed response H gives no loop gain from H/(1 - H), which floors at +3 dB above 300 MHz because cmg reaches cx through xmcf's Cgs. The follower bench reads the overshoot of a 2 mV step on cmg and the peaking of H instead, on and 2 us after a wake-up.
+44. The model's passives deck stopped once the modes were added: it had its own vlp source beside the new one, and its next-stage node lp met the new pin. The next stage's nodes were renamed.
+45. A cascode bias that tracks the sinks' Vdsat (R33) was tried twice on the schematic, on a copy of the bias block as it stood before failure 41. First a separate replica, a 6/0.5 diode over a 2.0/2 nfet in triode, both on vbnc, fed from a cascoded copy of vbp: the folding sinks and NMOS cascodes kept 54 mV or more at seven corners in full band, but in lp the stack's Vds fell about 50 mV and left the sinks 29 to 40 mV, and the 2 MHz line at tt rose to 0.577 mV. Then the input leg and both iref copies degenerated by a 2.3/2 nfet in triode on vbnc in place of the 20 kOhm resistors: every margin at tt, ss_cold, ff_hot and the three hot crossings was 58.5 mV or more and lp kept 55 mV, but the 2 MHz line at tt rose from 0.475 to 0.573 mV. A level that tracks Vdsat falls about 18 mV more at tt than hot, and the line follows the folding level at tt. Triode widths of 1.6 to 2.3 gave lines of 0.448 to 0.573 mV, and at 1.9 or less the ff_hot cascodes fell under 50 mV. Both were backed out, and the folding level stays on the resistor.
+
 ## Crossings
 
 `make crossings` runs every integrator bench on the extracted core, and the margins and noise_groups benches on the schematic, at ten crossings. Six cross the specification's ranges: ss at -40 C and 1.98 V with high passives (ss_cold_high), ff at 85 C and 1.62 V with low passives (ff_hot_low), ss at -40 C and 1.62 V with low passives (ss_cold_fast_rc), ff at 85 C and 1.98 V with high passives (ff_hot_slow_rc), and the N and P skews sf at -40 C and 1.62 V (sf_cold) and fs at 85 C and 1.98 V (fs_hot). Four more are the skews and cold corners of the loop rows: sf at 85 C and 1.98 V (sf_hot), fs at -40 C and 1.62 V (fs_cold), tt at -40 C (tt_cold) and ff at -40 C and 1.98 V (ff_cold). The skews take typical passives here, and the worst-case ones in signoff/skews.toml. The target exits non-zero, because it judges every row there, the rows that hold only at tt included.
@@ -368,7 +401,7 @@ From `make crossings` on this revision:
 
 Every binding row holds at all ten, and so do the vcmref current (22.7 nA at worst, 50 nA allowed) and the loop rows. The common-mode loop that oscillated at sf_cold keeps 88.8 deg and 12.0 dB there. The unity-gain frequency moves with the passives (1.50 to 2.73 MHz), as the rows that hold it only at tt expect, and the 2 MHz line, which is held only at tt, reaches 1.54 mV at sf_cold. What misses, each listed in signoff/pending:
 
-- ff_hot_slow_rc, fs_hot and sf_hot: the NMOS cascodes at the low peak keep 10.8, 38.0 and 39.6 mV. The folding nodes sit at iref times the bias resistor, so high passives and heat lift them toward the cascodes' drains, while ff_hot with low passives leaves the folding sinks only 58.7 mV. Three attempts on the schematic: the cascodes at 96/0.5 with the vbnc diode and the iref copies at 20/0.5 gave 53.0 mV at ff_hot_slow_rc but 47.3 mV on the sinks at ff_hot; the same with those at 16/0.5 gave 43.2 and 57.2 mV; the cascodes at 128/0.5 with those at 24/0.5 and the stage-1 cascodes at 10/0.5 gave 53.4 and 52.3 mV, but moved the stage-1 cascodes' operating point and cost the common-mode loop 1.7 dB and 5.5 deg (failure 34). The level is left as it was. A fix at the cause would set the folding level from a device that tracks the sinks' Vdsat rather than from iref and a resistor.
+- ff_hot_slow_rc, fs_hot and sf_hot: the NMOS cascodes at the low peak keep 10.8, 38.0 and 39.6 mV. The folding nodes sit at iref times the bias resistor, so high passives and heat lift them toward the cascodes' drains, while ff_hot with low passives leaves the folding sinks only 58.7 mV. Three attempts on the schematic: the cascodes at 96/0.5 with the vbnc diode and the iref copies at 20/0.5 gave 53.0 mV at ff_hot_slow_rc but 47.3 mV on the sinks at ff_hot; the same with those at 16/0.5 gave 43.2 and 57.2 mV; the cascodes at 128/0.5 with those at 24/0.5 and the stage-1 cascodes at 10/0.5 gave 53.4 and 52.3 mV, but moved the stage-1 cascodes' operating point and cost the common-mode loop 1.7 dB and 5.5 deg (failure 34). The level is left as it was. Two more attempts set the folding level from a device that tracks the sinks' Vdsat, and each cost the 2 MHz line at tt its row (failure 45).
 - sf_cold: the DDA tails keep 45.8 mV at the peaks. This was hidden behind the feed cascodes and the Mc replica sink, which missed there before and now keep 90 and 62 mV. At the high peak the pair's sources sit a shift below the output plus the pair's Vsg, which leaves the tails 0.22 V at 1.62 V. Three attempts on the schematic: shifters of 25 kOhm (0.125 V of shift, with the feed's degeneration resistors shortened by the same edit) took the tails to 26 mV, because the sources follow the shifted outputs; shifters of 36 kOhm (0.18 V) gave 58.8 mV but raised the 2 MHz line at tt from 0.29 to 0.50 mV on the schematic; DDA pairs of 60/1 gave 58.7 mV and a line of 0.26 mV on the schematic, but drawn at the cross-quads' present pitch their wells break the n-well spacing rule (hvi.5), so the quads would have to be redrawn. The tails are left as they are, and the best figure is 45.8 mV.
 
 The vcmref current is read at every crossing in CI by the row vcmref_current_dc of signoff/schematic.toml, and the saturation margin at the crossings where it is met.
