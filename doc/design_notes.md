@@ -225,55 +225,32 @@ phase_error_deg, out_vpp, cm_2f_mv, iref_headroom_v and vcmref_na moved by less 
 
 The model (`model/`) describes the OTA by the per-side current it drives out of outp and into outn, against the differential gate voltage vg and output vd:
 
-    I(vg, vd) = gm(vd) (vg - vos) + I0(vd)
+    I(vg, vd) = gm(vd) p(vg - vos) + I0(vd)
 
-gm(vd) and I0(vd) are Chebyshev series over the measured swing. They come from the static transfer of bias and ota_core into two differential loads, 40 kOhm and 160 kOhm (20 and 80 kOhm a side, either side of the next stage's 40 kOhm). On each load I = vd/R, and I is linear in vg between them, because the integrator holds vg to a few millivolts. vos is the gate voltage that gives zero current at balance, which the model takes out as the benches' servo does. The rest of the OTA is linear: the gate and output capacitances (Cin, Co) and a single transconductance pole, from the core's admittances at balance, and its input-referred noise as S (1 + (fc/f)^a), fitted to a .noise spectrum from 1 kHz to 2 MHz. Rin, Cf, Rin's capacitance at the virtual ground, the 500 Ohm source and the next stage's load are simulated at the corner too (passives deck).
+p is the input pair's own curve, scaled to unit slope at balance, from a gate triangle with the outputs shorted through 1 Ohm. gm(vd) and I0(vd) are Chebyshev series over the measured swing, from the static transfer of bias and ota_core into two differential loads, 40 kOhm and 160 kOhm (20 and 80 kOhm a side, either side of the next stage's 40 kOhm). On each load I = vd/R, and I is linear in p between them, because the integrator holds vg to a few millivolts. vos is the gate voltage that gives zero current at balance, which the model takes out as the benches' servo does. The output capacitance is Co at balance plus a charge Q(vd) beyond Co vd, from AC runs of the core at nine output levels (1.36 pF at balance, about 1.40 pF at the peaks at tt). The rest of the OTA is linear: Cin and a single transconductance pole, from the core's admittances at balance, and its input-referred noise as S (1 + (fc/f)^a). The noise is the input-shorted figure (R21): the output noise over the transfer of a current into the folding nodes, divided by the pair's gm, both on the extracted core, so Cin appears once, in the integrator's noise gain. Rin, Cf, Rin's capacitance at the virtual ground, the 500 Ohm source and the next stage's load are simulated at the corner too (passives deck).
 
 The integrator is solved in differential variables with the elements of one side:
 
     input:  (vs - vg)/(Rs + Rin) + s Cf (vd - vg) - s (Cin + Cnode) vg = 0
-    output: 2 I(vg', vd) - vd/RL - s (CL + Co) vd - s Cf (vd - vg) = 0
+    output: 2 I(vg', vd) - vd/RL - s (CL + Co) vd - s Q(vd) - s Cf (vd - vg) = 0
 
-where vg' is vg through the transconductance pole. The periodic steady state at 1 MHz comes from harmonic balance on 64 samples a period (Newton's method on the output samples), with the source amplitude set for 1.0 Vpp differential out, and the THD counts harmonics 2 to 9 as the sine bench does. The dynamic range is the input sine that gives 1.0 Vpp out at 2 MHz over the input-referred noise from 1 kHz to 2 MHz. The two Rin are counted once, as 2 x 4kTR in series with the source, and the OTA's noise over the signal gain, |1 + s (Rs + Rin) Cf| in the ideal case. The output common-mode error is the static one against swing, from the same transfer, and its 2 MHz line is the static curve's line carried to the output by the closed common-mode loop, T/(1 + T) at 2 MHz from the cmloop bench, as a sensing error would be.
+where vg' is vg through the transconductance pole. The periodic steady state comes from harmonic balance on 64 samples a period (Newton's method on the output samples), with the source amplitude set for 1.0 Vpp differential out, and the THD counts harmonics 2 to 9 as the sine bench does.
 
-The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck for the transistor THD, and prints model THD less transistor THD (thd_error_db), the dynamic range (dr_db) and the model's parameters. It takes 102, 103 and 85 s of CPU at tt, ss_cold and ff_hot (`signoff sim signoff/integrator.toml model --corner C` with one core).
+The output common mode is taken from the closed integrator at swing (R20). A block run holds the differential output at nine levels with the servo and moves it by a small AC on the source from 100 kHz to 10 MHz. The ratio of output common mode to output differential at each level and frequency is the conversion, common-mode loop included, whose imaginary part holds the DDA source nodes' charge that the swing steers between the pairs' devices (failure 23). For a sensing error of the form S(vd) + d/dt P(vd) behind any linear loop, harmonic k of the common mode is harmonic k of the conversion at k f integrated over the level, so neither the loop nor the split into S and P is needed. The static error is the largest of the resulting waveform over a period, and the line is its second harmonic.
 
-The model against the transistors, from `signoff sim signoff/integrator.toml model --corner C` on this revision (extracted core):
+The dynamic range is the full-scale input over the input-referred noise in the band (1 kHz to 2 MHz in full band, to 1 MHz in lp). Full scale is defined at the input: the sine that gives 1.0 Vpp out at the band edge, which is 1.0 Vpp differential at the input at tt (the bench prints it as fs_in_vpp, 1.22 Vpp at ss_cold and 0.80 Vpp at ff_hot). The bench also prints dr_out1m_db, with full scale at 1.0 Vpp out at 1 MHz, which reads about 6 dB lower in full band (R22). The two Rin are counted once, as 2 x 4kTR in series with the source, and the OTA's noise over the signal gain, |1 + s (Rs + Rin) (Cf + Cin)| in the ideal case.
 
-| corner | THD, model | THD, transistors | thd_error_db | phase error, model and transistors | ugf, model | 2 MHz CM line, model and transistors | dr_db |
-|---|---|---|---|---|---|---|---|
-| tt | -79.39 dBc | -80.05 dBc | 0.67 | 0.215 and 0.208 deg | 1.995 MHz | 0.12 and 0.35 mV | 76.2 dB |
-| ss_cold | -82.02 dBc | -83.16 dBc | 1.14 | -0.096 and -0.103 deg | 1.634 MHz | 0.56 and 0.49 mV | 78.7 dB |
-| ff_hot | -75.71 dBc | -76.44 dBc | 0.73 | 0.856 and 0.848 deg | 2.505 MHz | 0.22 and 0.76 mV | 73.9 dB |
+In lp the model reads SIGNOFF_LP and runs every block deck with lp high, and compares with the sine at 500 kHz.
 
-Its parameters in the same runs:
+The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs these decks at the corner in hand through signoff's header and the extracted netlist, then the sine bench's own deck, and prints model THD less transistor THD (thd_error_db), the model's and the transistors' common-mode line and static error and their ratios in dB, the dynamic range (dr_db) and the model's parameters. It takes 167 to 200 s of CPU a corner and band (`signoff sim signoff/integrator.toml model --corner C --at lp=N` with one core).
 
-| corner | gm a side | loaded gain at balance | gain at the lower peak | Cin | Co | pole | white noise, flicker corner, exponent | Rin | Cf |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.22 mS | 39.0 dB | -0.76 dB | 0.81 pF | 1.34 pF | 143 MHz | 9.9 nV/rtHz at 1 MHz, 258 kHz, 0.83 | 40.0 kOhm | 1.887 pF |
-| ss_cold | 1.41 mS | 40.9 dB | -0.79 dB | 0.72 pF | 1.46 pF | 180 MHz | 8.0 nV/rtHz at 1 MHz, 387 kHz, 0.84 | 43.9 kOhm | 2.122 pF |
-| ff_hot | 1.08 mS | 36.9 dB | -0.76 dB | 0.90 pF | 1.22 pF | 109 MHz | 11.6 nV/rtHz at 1 MHz, 205 kHz, 0.82 | 35.5 kOhm | 1.665 pF |
+Two errors had cancelled in full band before the pair's own curve was fitted. Fitted against vg, the pair's compression landed in gm(vd) and was applied in phase with the swing, and the swing-dependent output capacitance was missing. In full band the two nearly cancelled (0.7 to 1.3 dB), and in lp, where the pair at half current compresses more (k3 about -50/V^2 against -31/V^2), the model read 4.7 to 6.9 dB more distortion than the transistors. The pair's curve alone gave -1.0 to -2.2 dB in both bands, and with the output charge added every corner and band agrees within 0.74 dB.
 
-The Norton current is a Chebyshev series of degree 24, which fits the transfer into 40 kOhm within 0.031 percent of its range at every corner, and the noise law fits the spectrum within 2.6 percent of its power. The third harmonic dominates in both model and transistors, and it follows the gain's fall of about 0.8 dB at the peaks into the next stage's load, which the loop divides down. The model reads 0.7 to 1.1 dB more distortion than the transistors. A series of degree 10 first gave -0.23, -0.43 and 0.50 dB against the thirty-period sine, closer, but it misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, so the closer figure was an accident of the fit. The degree stays where the fit has converged (degrees 20 and 24 agree within 0.1 dB).
-
-The transistor THD that the model is held to comes from the sine bench's settled window (see Sine window), and is converged. Copies of the bench's deck at tt, as signoff wrote it with the extracted core, were run by plain ngspice one at a time, each beside one other simulation:
-
-| run | thd_dbc | CPU |
-|---|---|---|
-| as in the bench: step 1 ns, reltol 1e-3 | -80.080 | 26 s |
-| step 0.5 ns | -80.089 | 47 s |
-| reltol 1e-4 | -80.098 | 31 s |
-| step 0.5 ns and reltol 1e-4 | -80.091 | 54 s |
-
-The THD moves by 0.02 dB at most, against the 1 dB that is allowed. signoff's own run of the same deck reads -80.05 dBc.
-
-The model puts the third harmonic at -79.5 dBc at tt, against -80.3 dBc in the transistors' window of the model bench, and holds the phase, but not the 2 MHz common-mode line at tt and ff_hot. There the line the transistors show is mostly dynamic: the 1 MHz current through the DDA source nodes crosses the pairs' nonlinearity (failure 23), which a static transfer does not hold. The model's line is a lower bound where the static part is small.
-
-Under the planted fault (below) the model's THD reads -74.7 dBc against -83.3 dBc for the transistors at tt (the fault run of the last whole `signoff run`, made with the thirty-period sine). The fault lowers the OTA's gm by 37 percent and triples the 2 MHz common-mode line (1.04 mV), and we expect that the common-mode line, multiplied by the differential gain's dependence on the common mode, adds a third harmonic of the opposite sign that the static transfer does not hold. This was not checked further. The model's agreement stands at the design's corners, not for a circuit far from them.
+MODEL_TABLES
 
 ### Planted fault
 
-tests/faults/copy_resistor_width.patch draws the degenerated copy's resistor that feeds the PMOS reference at the 0.69 um width, a width that the generator offers next to the right one. Its resistance doubles, the copy carries well under iref and every OTA current follows it. The model's noise parameter moves from 9.9 to 11.8 nV/rtHz at tt and its gm from 1.22 to 0.77 mS, and the own row model_noise (the model's noise at 1 MHz within 30 percent of the design review's 8 nV/rtHz, at tt) catches it.
+tests/faults/copy_resistor_width.patch draws the degenerated copy's resistor that feeds the PMOS reference at the 0.69 um width, a width that the generator offers next to the right one. Its resistance doubles, the copy carries well under iref and every OTA current follows it. The OTA's noise at 1 MHz rises from 9.96 to 11.81 nV/rtHz at tt, and the own row noise_estimate (within 30 percent of the design review's 8 nV/rtHz) catches it. The fault used to be caught by the model's rows, because the model read 8.6 dB more distortion than the transistors under it. With the pair's own curve and the output capacitance against swing in the model, it now reads -0.53 dB under the fault at tt, and its input-shorted noise (9.95 nV/rtHz) stays inside the model_noise window, so the model no longer tells the fault from a good circuit (`signoff sim` of the model and noise benches on a patched copy of this revision).
 
 ### Records
 
