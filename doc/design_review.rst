@@ -159,7 +159,7 @@ The first cut was read at a review of its cells, benches, operating points and l
 Review of the drawn core and the model
 --------------------------------------
 
-The drawn and extracted core, the model and the datasheet were read as at a design review, from the cells, the layout script, the extracted parasitics and the sign-off run's own files. Five faults were found. R20 to R22 concern the model and stay open until the model is carried into the low-power band.
+The drawn and extracted core, the model and the datasheet were read as at a design review, from the cells, the layout script, the extracted parasitics and the sign-off run's own files. Five faults were found. R20 to R22 concern the model, and were fixed when the model was carried into the low-power band.
 
 .. list-table::
    :header-rows: 1
@@ -178,18 +178,18 @@ The drawn and extracted core, the model and the datasheet were read as at a desi
    * - R20
      - The model's common-mode error predicts neither the 2 MHz line nor the static error (0.12 against 0.35 mV at tt).
      - Wrong figure.
-     - Open: the dynamic term is to be modelled from a block run at the corner, with the modes.
-     - Open. No row yet.
+     - The common mode is taken from a block run of the closed integrator held at nine differential levels with AC on the source, integrated over the level at each harmonic of the sine (design notes, model).
+     - model cm_line_error_db and cm_static_error_db in both bands at every corner (rows model_cm_line and model_cm_static, within 3 dB). Met: -1.62 and -1.41 dB at tt in full band, at worst, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
    * - R21
      - The model counts the pair's gate capacitance twice in its noise gain, about 18 percent high.
      - Wrong figure.
-     - Open: one referral, with the modes.
-     - Open. No row yet.
+     - The model takes the input-shorted noise (output noise over the fold transfer times the pair's gm), so Cin counts once, in the noise gain.
+     - The model's noise against the noise_groups input-shorted figure at the three corners, in the design notes: 8.29 and 8.28, 6.94 and 6.92, 9.34 and 9.32 nV/rtHz at tt, ss_cold and ff_hot, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
    * - R22
      - The dynamic range does not say its full scale.
      - Unstated definition.
-     - Open: the full scale is to be defined at the input and both figures printed, with the modes.
-     - Open. No row yet.
+     - Full scale is defined at the input, the sine for 1.0 Vpp out at the band edge (1.0 Vpp in at tt), in the model's comments, the design notes and the datasheet. The bench prints fs_in_vpp and dr_out1m_db, full scale at 1.0 Vpp out at 1 MHz, beside dr_db.
+     - dynamic_range and dynamic_range_lp, at least 72 dB. Met: 74.1 and 74.2 dB at ff_hot, with dr_out1m_db 68.1 dB there in full band, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
    * - R23
      - make sim took 3.5 minutes, nearly all of it the thirty-period sine on the extracted core, and that run was most of CI's CPU.
      - Slow main job.
@@ -199,7 +199,7 @@ The drawn and extracted core, the model and the datasheet were read as at a desi
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan's next section (a tracking common-mode loop, two modes, the drawn macro) was read against the built cells and R19, with nothing simulated. Five faults were found. R24 and R25 concern the common-mode loop and are fixed here. R26 to R28 concern the modes, which are not built yet.
+The plan's next section (a tracking common-mode loop, two modes, the drawn macro) was read against the built cells and R19, with nothing simulated. Five faults were found. R24 and R25 concern the common-mode loop, and R26 to R28 the modes. All five are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -219,4 +219,59 @@ The plan's next section (a tracking common-mode loop, two modes, the drawn macro
      - A replica on cmg itself would draw current from cmb, and the former copy of cmg sat 44 to 84 mV from it.
      - The tracking error exceeds the window of R24.
      - A unity-gain follower copies cmg onto the replica's source without drawing current from it. The replica's upper device works in triode at 10 to 15 mV, as Mc does at none.
-     - The margins bench on the schematic: the copy sits within 2.1 mV of cmg at every corner and skew (design notes, bias generator), and every device of the replica keeps 50 mV over its Vdsat at the three corners (row saturation_margin).
+     - The follower bench: cx sits within 1.0 mV of cmg at the three corners in both bands (stretch row follower_offset), and within 2.5 mV in the whole integrator (design notes, bias generator), and every device of the replica keeps 50 mV over its Vdsat at the three corners (row saturation_margin).
+   * - R26
+     - With vbn at vss the Mc replica's sink is off and vmc floats up, so Mc is off when ena rises and the common-mode loop starts without its zero. vbp also returns from vdd with about 60 pF on 10 uA. The start-up bench begins at 0 V and shows neither.
+     - The ena-rising row fails, or the IP rings at every wake-up.
+     - vmc is clamped to vss while ena is low, so Mc is fully on. The wake-up bench starts from the off state's own operating point and prints when the outputs, vmc and vbp settle.
+     - wakeup wake_up_us in both bands at every corner (row wake_up, at most 10 us). Met: 7.56 us at ss_cold in lp, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+   * - R27
+     - Switching a parked Cf unit in halves the stored differential, a step of up to 0.25 V that the lossy integrator's own mode removes too slowly for the lp-toggle row.
+     - The lp-toggle row fails with the obvious circuit.
+     - Rin doubles instead: two res_high_po segments a side, the lp switch (40/0.15) across the one at the virtual ground, the first segment short by the switch's resistance.
+     - toggle toggle_us in both directions (row lp_toggle, at most 10 us), ac ugf_mhz in both bands (rows ugf_typ and lp_ugf). Met: 2.61 us at ff_hot, 1.993 and 0.997 MHz at tt, in the sign-off run of .ci/run on a fresh clone of commit 85988ae. A change from lp to full band moves the common mode by up to 1.3 V for about 1.5 us (design notes, modes).
+   * - R28
+     - The benches' iref mirror hangs on vdd, so the off-state current reads at least 20 uA whatever the IP does.
+     - Wrong figure, the row cannot pass.
+     - The mirror has a supply of its own in every bench that reads i(vdd), its current printed beside the IP's, and the datasheet says where the iref current goes when off.
+     - offstate idd_off_ua and iref_supply_ua (rows ena_off_current, at most 1 uA at tt, and ena_off_current_corners, at most 10 uA). Met: 0.021 uA at tt and 0.24 uA at ff_hot, with 20.1 uA in the mirror's supply, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+
+Review of the tracking common-mode loop
+---------------------------------------
+
+The build of the tracking loop was read as netlists and benches, and two short cases were run on the extracted core. Five faults were found, none of which failed a row then. R29 to R31 are fixed. R32 and R33 are still open and listed in signoff/pending, each with its attempts in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - loopgain used the negative margin of a loop past -180 deg at its crossover only when no -180 + 360k deg crossing lay above it. The sf_hot balanced record with two poles added at 1 MHz printed +148.3 dB at 192 MHz, where the margin is -9.3 dB.
+     - cm_gain_margin wrong exactly for the loops it exists to catch.
+     - Where any 0 dB crossing has a negative phase margin, the gain margin is taken at the -180 deg crossing below that crossover, whatever lies above. The lower margin of a conditionally stable loop is printed as gm_low_db.
+     - tests/test_loopgain.py: an unstable three-pole loop whose far poles carry the phase past -540 deg, and the lower margin in both orders. The same record now reads -9.27 dB at 0.82 MHz. The planted fault follower_on_bias_line is caught by cm_gain_margin in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+   * - R30
+     - The cmg follower in bias is a feedback amplifier whose stability no bench showed.
+     - The specification asks each feedback amplifier's stability to be shown.
+     - benches/follower.sp steps cmg by 2 mV with bias on and 2 us after ena rises from the off state, and prints the equivalent phase margin, the peaking of cx over cmg and cx less cmg. The loop cannot be broken at xmcd, whose gate is tied to cx (design notes, failure 43).
+     - Rows follower_step_margin and follower_wake_margin at the three corners in both bands and at fs_cold (at least 55 deg). Met: 64.6 deg on and 68.9 deg waking at worst, 66.6 deg at fs_cold, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+   * - R31
+     - Nets between the blocks carried no wire load, and the route from the core's cmg to the follower in bias sits on the loop's high-impedance node.
+     - A few tenths of a degree where sf_hot kept 2.5 deg.
+     - Wire estimates in the integrator until the whole IP is drawn: 50 fF on cmb and vmc, 30 fF on each virtual ground and output.
+     - cmloop at sf_hot (signoff/skews.toml): 57.5 deg and 12.7 dB, and 11.8 dB at sf_cold, in the sign-off run of .ci/run on a fresh clone of commit 85988ae. The estimates also raise the 2 MHz line at tt to 0.490 mV against 0.5 mV (row cm_line_2f).
+   * - R32
+     - The replica's offset moves Rc by 7 to 10 percent a sigma, and a forced 2.5 sigma took sf_hot to 55.4 deg. The seeds ran at tt on the sine only.
+     - A margin row crossed under mismatch at the binding skew.
+     - Rows under the 20 seeds at sf_hot for cmloop and step (signoff/skews.toml) and for the 2 MHz line at tt. The seeds showed that the spread comes mainly from the ratio of the vbn to the vbp currents, which sets the stage-1 mirror's 1 uA, not from the replica. Three attempts in the bias block did not reach 58 deg on the worst seed (design notes, mismatch of the common-mode loop, failure 46).
+     - Open, listed. cm_phase_margin_mismatch 25.9 deg on seed 1 (gain margin 10.9 dB at worst, step margins 71.2 and 66.3 deg), cm_line_2f_mismatch 0.70 mV, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+   * - R33
+     - vbnc is a Vgs plus iref times a res_high_po, so the folding nodes follow the resistor, and the NMOS cascodes keep 10.8, 38.0 and 39.6 mV at ff_hot_slow_rc, fs_hot and sf_hot.
+     - Three saturation-margin misses at the crossings share one cause.
+     - Two attempts with a bias that tracks the sinks' Vdsat met every margin but took the 2 MHz line at tt to 0.573 and 0.577 mV (design notes, failure 45). The level stays on the resistor.
+     - Open, listed: the three crossing rows of signoff/pending, from `make crossings` on an earlier revision.

@@ -129,10 +129,11 @@ def plot_loops(run, out):
 
 # NOISE
 def read_noise(path):
+    # The model bench writes the output noise (von) beside the gate-series figure.
     lines = wrdata.read_lines(path, "plots")
-    if lines[0] != ["frequency", "vn"]:
-        fail(f"{path}: header must be frequency vn, found {' '.join(lines[0])}")
-    data = wrdata.parse_rows(lines[1:], 2, path, "plots", "frequencies")
+    if lines[0] not in (["frequency", "vn"], ["frequency", "vn", "von"]):
+        fail(f"{path}: header must be frequency vn, or frequency vn von, found {' '.join(lines[0])}")
+    data = wrdata.parse_rows(lines[1:], len(lines[0]), path, "plots", "frequencies")
     frequency, density = data[:, 0], data[:, 1]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         fail(f"{path}: frequency must be positive and increasing")

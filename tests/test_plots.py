@@ -126,3 +126,19 @@ def test_garbled_input(tmp_path, capsys, part, old, new, message):
     path.write_text(path.read_text().replace(old, new, 1))
     result = refused(tmp_path, capsys, run=run, records=records)
     assert str(path) in result and message in result
+
+
+def test_noise_with_the_output_column(tmp_path):
+    # the model bench's record carries von beside vn, and vn is what is drawn
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency vn von\n1e5 2e-8 5e-6\n1e6 1e-8 4e-6\n")
+    frequency, density = plots.read_noise(str(path))
+    assert list(frequency) == [1e5, 1e6]
+    assert list(density) == [2e-8, 1e-8]
+
+
+def test_noise_with_a_short_row_is_refused(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency vn von\n1e5 2e-8 5e-6\n1e6 1e-8\n")
+    with pytest.raises(SystemExit):
+        plots.read_noise(str(path))

@@ -4,7 +4,7 @@ These notes record how the integrator was sized, the hand budgets behind it, whe
 
 ## Operating point
 
-The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from the input pair, 37 uA of correction current from stage 2 and 50 uA for the NMOS cascode. Each output branch is fed by a 55 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.76 mA at tt (startup bench), against 1.7 mA allowed.
+The OTA tail takes 433 uA at tt. Each folding sink carries 303 uA: 217 uA from the input pair, 37 uA of correction current from stage 2 and 50 uA for the NMOS cascode. Each output branch is fed by a 55 uA PMOS source, of which 5 uA goes to the level shifter. The whole IP takes 0.74 mA at tt (startup bench, with the benches' reference mirror on a supply of its own), against 1.7 mA allowed.
 
 | block | device group | size (W/L in um) | current at tt |
 |---|---|---|---|
@@ -45,24 +45,25 @@ Mc's gate (vmc) comes from a replica below a copy of cmg. A unity-gain follower 
 
 ena and lp each go through an inverter (nfet 1/0.15, pfet 2/0.15) in every cell that uses them, so bias and rcnet each take the pins and make their own levels. No switch sits in the drawn core.
 
-With ena low, PMOS clamps pull vbp, vbpc and cmg to vdd and NMOS clamps pull vbnc, vbn and vmc to vss (R26), and two NMOS clamps in rcnet hold the outputs at vss. Every current source is then off at both ends. iref flows through xrfc into the vbnc clamp, so the benches' mirror keeps its 20 uA and the pin sits at 96 to 115 mV. The benches now hang that mirror on a supply of its own, so i(vdd) is the IP's own current (R28). The off-state bench reads 0.02 uA at tt and ss_cold and 0.24 uA at ff_hot, and outputs within 0.03 mV of vss (`signoff sim signoff/integrator.toml offstate` on this revision).
+With ena low, PMOS clamps pull vbp, vbpc and cmg to vdd and NMOS clamps pull vbnc, vbn and vmc to vss (R26), and two NMOS clamps in rcnet hold the outputs at vss. Every current source is then off at both ends. iref flows through xrfc into the vbnc clamp, so the benches' mirror keeps its 20 uA and the pin sits at 96 to 115 mV. The benches now hang that mirror on a supply of its own, so i(vdd) is the IP's own current (R28). The off-state bench reads 0.021 uA at tt, 0.016 uA at ss_cold and 0.24 uA at ff_hot, and outputs within 0.031 mV of vss, with 20.1 uA in the mirror's supply (the same run).
 
-The wake-up bench starts from the off state's operating point and raises ena. The outputs settle in 5.1 to 5.7 us in full band and 6.7 to 7.6 us in lp over the three corners, against 10 us (`signoff sim signoff/integrator.toml wakeup` on this revision). Both outputs first move toward vdd, because vbp reaches the PMOS sources while vbn is still charging the 45 pF of the sinks' gates from one iref (failure 40). A wake-up without the vmc clamp gave the same figures (vmc already sat low in the off state's operating point), so the clamp is kept for R26's reason and is not the planted fault.
+The wake-up bench starts from the off state's operating point and raises ena. The outputs settle in 5.1 to 5.7 us in full band and 6.7 to 7.6 us in lp over the three corners, against 10 us (the same run). Both outputs first move toward vdd, because vbp reaches the PMOS sources while vbn is still charging the 45 pF of the sinks' gates from one iref (failure 40). A wake-up without the vmc clamp gave the same figures (vmc already sat low in the off state's operating point), so the clamp is kept for R26's reason and is not the planted fault.
 
 In lp, a twin of the PMOS reference (xmp0h) joins xmp0 through a switch in its drain, and every current mirrored from vbp, and through xmp1 from vbn, halves. The PMOS cascode gate's diode keeps its current, so the sources keep the Vsd they have in full band (failure 41). Mc's replica keeps three quarters of its current through two switched twins (failure 42). Rin gains a second segment a side, with the lp switch (nfet 40/0.15, 35 Ohm at tt, 16 to 93 Ohm over corners and skews) across the segment at the virtual ground. The first segment is 67 Ohm short, the switch's 35 Ohm and 32 Ohm that the ac bench asked for beyond it, so the full band reads 1.994 MHz at tt as before. Toggling Rin, and not Cf, changes no capacitor's charge (R27).
 
-At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and 0.45 mA.
+At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and 0.45 mA, and the full band 1.993 MHz and 0.74 mA. In the same run (.ci/run on a fresh clone of commit 85988ae; the margins and correction current on the schematic):
 
 | figure, lp | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cm_error at 500 kHz | 1.55 mV | 1.12 mV | 1.94 mV |
+| cm_error at 500 kHz | 1.53 mV | 1.10 mV | 1.93 mV |
 | THD at 500 kHz | -80.1 dBc | -82.8 dBc | -77.5 dBc |
-| cm phase / gain margin | 76.9 deg / 14.4 dB | 91.7 deg / 13.0 dB | 61.8 deg / 13.5 dB |
+| cm phase / gain margin | 77.2 deg / 14.5 dB | 92.1 deg / 13.7 dB | 62.0 deg / 13.5 dB |
+| OTA noise at 500 kHz | 12.9 nV/rtHz | 10.9 nV/rtHz | 14.7 nV/rtHz |
 | saturation margin | 54.6 mV | 55.6 mV | 60.0 mV |
-| correction current | 19.5 uA | 20.4 uA | 19.2 uA |
+| correction current | 19.6 uA | 20.8 uA | 19.1 uA |
 | wake-up | 6.85 us | 7.56 us | 6.75 us |
 
-(`signoff sim` of each bench at lp = 1 on this revision, the sine at fin = 500 kHz; margins on the schematic.) At the skews the common-mode loop keeps 58.7 deg (fs_hot) and 11.6 dB (sf_hot) in lp.
+At the six skews and cold corners the common-mode loop keeps 60.2 deg (fs_hot) and 11.7 dB (sf_hot) in lp (`signoff sim signoff/skews.toml cmloop --at lp=1` on this revision), and signoff/skews.toml now holds both loops' margins in lp.
 
 A toggle of lp with the IP running settles within 2.7 us. Going from lp to full band, the output common mode leaves the reference by up to 1.26 V for about 1.5 us (0.97 to 1.26 V over the corners), because the PMOS currents double ahead of what the common-mode loop can correct. Going into lp it moves by 35 to 54 mV. The lp switches in rcnet are not the cause: a copy of the toggle deck at tt that toggled rcnet alone moved the common mode by 16 mV, and one that toggled bias alone, with the replica's twins held, by 0.99 V. vbn reaches the sinks through the 10 kOhm line filter xrfn and the 45 pF of their gates, about 0.45 us, while vbp moves the PMOS tail and sources directly. When every current doubles, the PMOS side leads by more than the 37 uA that stage 2 can take away, and the outputs rail until vbn catches up. Filtering vbp alike, or bypassing xrfn while the band changes, would shorten it and was not tried. The datasheet asks for lp to be changed while the outputs are not in use.
 
@@ -127,7 +128,7 @@ The loop on the extracted core, worst of balanced and both peaks, from `signoff 
 | tt_cold | 9.9 kOhm | 389 uS | 53 uS | 0.26 | 3.87 | -7.9 dB | 86.4 deg at 2.6 MHz | 15.9 dB at 36 MHz |
 | ff_cold | 8.4 kOhm | 355 uS | 53 uS | 0.22 | 2.99 | -9.4 dB | 82.7 deg at 2.5 MHz | 18.8 dB at 42 MHz |
 
-The least gain margin is 12.0 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg, so 2.0 dB and 2.5 deg are kept for mismatch and a later re-extraction. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew. The shifter bypass and the lower Rc raise the 2 MHz line at tt from 0.35 to 0.48 mV (row cm_line_2f, 0.5 mV), which is what bounds Rc from below at tt.
+The least gain margin is 12.0 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg, so 2.0 dB and 2.5 deg are kept for mismatch and a later re-extraction. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew. The shifter bypass and the lower Rc raise the 2 MHz line at tt from 0.35 to 0.48 mV (row cm_line_2f, 0.5 mV), which is what bounds Rc from below at tt. With the wire estimates between the blocks (R31) the same skews keep 11.8 dB (sf_cold) and 57.5 deg (sf_hot), and the line reads 0.490 mV (.ci/run on a fresh clone of commit 85988ae).
 
 ### Choosing Rc
 
@@ -268,7 +269,44 @@ The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs 
 
 Two errors had cancelled in full band before the pair's own curve was fitted. Fitted against vg, the pair's compression landed in gm(vd) and was applied in phase with the swing, and the swing-dependent output capacitance was missing. In full band the two nearly cancelled (0.7 to 1.3 dB), and in lp, where the pair at half current compresses more (k3 about -50/V^2 against -31/V^2), the model read 4.7 to 6.9 dB more distortion than the transistors. The pair's curve alone gave -1.0 to -2.2 dB in both bands, and with the output charge added every corner and band agrees within 0.74 dB.
 
-MODEL_TABLES
+The model against the transistors, from the model bench of the sign-off run named in the datasheet (.ci/run on a fresh clone of commit 85988ae, extracted core):
+
+| corner, band | THD, model and transistors | thd_error_db | phase error, model and transistors | ugf, model | 2 MHz CM line, model and transistors | CM static error, model and transistors | dr_db | dr_out1m_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | -80.36 and -79.76 dBc | -0.59 | 0.162 and 0.138 deg | 1.994 MHz | 0.41 and 0.49 mV | 0.81 and 0.96 mV | 76.3 dB | 70.3 dB |
+| ss_cold | -83.73 and -83.03 dBc | -0.69 | -0.143 and -0.165 deg | 1.633 MHz | 0.62 and 0.67 mV | 1.30 and 1.33 mV | 78.8 dB | 72.8 dB |
+| ff_hot | -76.32 and -76.16 dBc | -0.16 | 0.797 and 0.770 deg | 2.504 MHz | 0.82 and 0.90 mV | 1.21 and 1.32 mV | 74.1 dB | 68.1 dB |
+| tt, lp | -80.33 and -80.12 dBc | -0.21 | 1.207 and 1.011 deg | 0.997 MHz | 0.69 and 0.71 mV | 1.47 and 1.53 mV | 76.4 dB | |
+| ss_cold, lp | -82.89 and -82.78 dBc | -0.11 | 0.595 and 0.359 deg | 0.817 MHz | 0.44 and 0.47 mV | 1.03 and 1.10 mV | 78.8 dB | |
+| ff_hot, lp | -77.61 and -77.53 dBc | -0.08 | 2.248 and 2.090 deg | 1.255 MHz | 0.84 and 0.86 mV | 1.85 and 1.93 mV | 74.2 dB | |
+
+In lp the THD is compared at 500 kHz and the dynamic range is over 1 kHz to 1 MHz, where the band edge is 1 MHz, so both full-scale definitions agree. The line and the static error agree within 1.7 dB at every corner in both bands, where the static model read 0.12 against 0.35 mV at tt before (R20).
+
+Its parameters in the same runs:
+
+| corner, band | gm a side | loaded gain at balance | gain at the lower peak | Cin | Co | pole | input-shorted noise at 1 MHz, flicker corner | Rin | Cf |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.22 mS | 39.0 dB | -0.82 dB | 0.81 pF | 1.36 pF | 143 MHz | 8.29 nV/rtHz, 228 kHz | 40.0 kOhm | 1.887 pF |
+| ss_cold | 1.41 mS | 40.9 dB | -0.85 dB | 0.72 pF | 1.48 pF | 180 MHz | 6.94 nV/rtHz, 361 kHz | 43.9 kOhm | 2.122 pF |
+| ff_hot | 1.08 mS | 36.8 dB | -0.82 dB | 0.90 pF | 1.24 pF | 108 MHz | 9.34 nV/rtHz, 172 kHz | 35.5 kOhm | 1.665 pF |
+| tt, lp | 0.70 mS | 34.6 dB | -0.64 dB | 0.74 pF | 1.36 pF | 102 MHz | 10.29 nV/rtHz, 142 kHz | 80.0 kOhm | 1.887 pF |
+| ss_cold, lp | 0.77 mS | 36.2 dB | -0.66 dB | 0.68 pF | 1.48 pF | 114 MHz | 8.81 nV/rtHz, 220 kHz | 87.8 kOhm | 2.122 pF |
+| ff_hot, lp | 0.66 mS | 33.0 dB | -0.58 dB | 0.82 pF | 1.24 pF | 87 MHz | 11.37 nV/rtHz, 108 kHz | 71.0 kOhm | 1.665 pF |
+
+The flicker exponent is 0.85 at every corner. The model's input-shorted noise at 1 MHz (R21) against the noise_groups bench's input-shorted figure on the schematic in the same run: 8.29 and 8.28 nV/rtHz at tt, 6.94 and 6.92 at ss_cold, 9.34 and 9.32 at ff_hot. The gate-series figure of the noise bench reads 9.96, 8.03 and 11.73, about 20 percent higher, because a source in series with the gate also drives Cgg (failure 19).
+
+The Norton current is a Chebyshev series of degree 24, which fits the transfer into 40 kOhm within 0.031 percent of its range at every corner. A series of degree 10 misfit the transfer by up to 0.41 percent and put 9 dB too much distortion at 0.4 Vpp, so the degree stays where the fit has converged (failure 28).
+
+The transistor THD that the model is held to comes from the sine bench's settled window (see Sine window), and is converged. Copies of the bench's deck at tt, as signoff wrote it with the extracted core, were run by plain ngspice one at a time, each beside one other simulation:
+
+| run | thd_dbc | CPU |
+|---|---|---|
+| as in the bench: step 1 ns, reltol 1e-3 | -80.080 | 26 s |
+| step 0.5 ns | -80.089 | 47 s |
+| reltol 1e-4 | -80.098 | 31 s |
+| step 0.5 ns and reltol 1e-4 | -80.091 | 54 s |
+
+The THD moves by 0.02 dB at most, against the 1 dB that is allowed. These runs were made on an earlier revision of the core, before the modes.
 
 ### Planted fault
 
@@ -276,14 +314,14 @@ tests/faults/copy_resistor_width.patch draws the degenerated copy's resistor tha
 
 ### Records
 
-`make model-sweeps` runs the model bench and the transistor sine at four amplitudes at tt, and writes from the model the THD against amplitude and frequency and the dynamic range against band into doc/records (generated by model/sweeps.py). The records in doc/records were written by model/sweeps.py from the model bench's folder of the sign-off run at tt and the transistor sine runs of `make model-sweeps`, both made with the thirty-period sine bench, whose THD read about 0.3 dB low at 1.0 Vpp (see Sine window):
+`make model-sweeps` runs the model bench and the transistor sine at four amplitudes at tt, and writes from the model the THD against amplitude and frequency and the dynamic range against band into doc/records (generated by model/sweeps.py). The records in doc/records were written by it on this revision, in full band:
 
 | output, Vpp differential | 0.4 | 0.7 | 1.0 | 1.3 |
 |---|---|---|---|---|
-| THD, model | -99.9 dBc | -88.8 dBc | -79.4 dBc | -66.5 dBc |
-| THD, transistors | -97.9 dBc | -91.1 dBc | -80.3 dBc | -66.6 dBc |
+| THD, model | -102.2 dBc | -90.8 dBc | -80.4 dBc | failed |
+| THD, transistors | -102.1 dBc | -90.4 dBc | -79.8 dBc | -66.3 dBc |
 
-The model follows the transistors within 2.3 dB from 0.4 to 1.3 Vpp. THD rises steeply above 1.0 Vpp (-61.0 dBc at 1.4 Vpp in the model), where the NMOS cascodes near the edge of saturation at the lower output. Against frequency at 1.0 Vpp the model's THD is -66.8 dBc at 100 kHz, -77.7 dBc at 500 kHz and -79.3 dBc at 2 MHz, because the feedback factor, Rin against 1/(s Cf), falls at low frequency, and with it the loop gain that divides the output stage's distortion. The dynamic range against the band edge (full scale fixed at 1.0 Vpp out at 2 MHz) is 84.8, 82.1, 79.2, 76.2 and 72.8 dB at 0.25, 0.5, 1, 2 and 4 MHz. No point failed.
+The model follows the transistors within 0.6 dB from 0.4 to 1.0 Vpp. Above 1.1 Vpp it stops, because the output capacitance is measured at levels out to +/-0.6 V. Levels out to +/-0.8 V were tried, but there the output devices leave saturation and the capacitance taken from the AC current is no longer positive, and the fit over the wider range moved tt in lp from -0.21 to +0.69 dB, so the levels stay at +/-0.6 V. The make target exits non-zero because signoff sim judges the off-target sine runs against the rows, and the failed points are written as failed. Against frequency at 1.0 Vpp the model's THD is -67.3 dBc at 100 kHz, -78.2 dBc at 500 kHz and -85.1 dBc at 2 MHz, because the feedback factor, Rin against 1/(s Cf), falls at low frequency, and with it the loop gain that divides the output stage's distortion. The dynamic range against the band edge (full scale fixed at the input that gives 1.0 Vpp out at 2 MHz) is 85.1, 82.3, 79.4, 76.3 and 73.0 dB at 0.25, 0.5, 1, 2 and 4 MHz.
 
 ## Layout
 
@@ -316,7 +354,7 @@ The schematic figures have no wire-load estimates, since the block that held the
 - rcnet has a vss port. The body terminal of res_high_po must be tied, and the plan's port list had no substrate for it.
 - Mc connects the Cc node to the stage-2 gate end (cmg) and not to cmb. The top joins the two nets, so the circuit is the same, but the loop-gain break between cmb and cmg then cuts every common-mode path.
 - The correction current is 37 uA and each output branch 55 uA, where the plan had 25 and 100. The uncascoded tail's current follows its Vds, so the correction current, a difference of large currents, only stays within 30 percent when its nominal share is larger. The branches were lightened for noise.
-- The tail is 433 uA and the supply current 0.76 mA, where the plan had 250 uA and 0.9 mA or less for the whole IP. The pair takes most of the folding sinks' current for noise.
+- The tail is 433 uA and the supply current 0.74 mA, where the plan had 250 uA and 0.9 mA or less for the whole IP. The pair takes most of the folding sinks' current for noise.
 - The common-mode crossover is 3 to 4 MHz, not 5 to 15 MHz.
 - The DDA pairs keep each device's well at its own source and are drawn as cross-quads of four wells, not one well a pair (failure 16).
 - The DDA tails are 10 uA, where the plan had 40 uA for all of stage 1 (failure 23).
