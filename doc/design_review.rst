@@ -179,22 +179,22 @@ The drawn and extracted core, the model and the datasheet were read as at a desi
      - The model's common-mode error predicts neither the 2 MHz line nor the static error (0.12 against 0.35 mV at tt).
      - Wrong figure.
      - The common mode is taken from a block run of the closed integrator held at nine differential levels with AC on the source, integrated over the level at each harmonic of the sine (design notes, model).
-     - model cm_line_error_db and cm_static_error_db in both bands at every corner (rows model_cm_line and model_cm_static, within 3 dB). Met: -1.62 and -1.41 dB at tt in full band, at worst, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - model cm_line_error_db and cm_static_error_db in both bands at every corner (rows model_cm_line and model_cm_static, within 3 dB). Met: -1.62 and -1.41 dB at tt in full band, at worst, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R21
      - The model counts the pair's gate capacitance twice in its noise gain, about 18 percent high.
      - Wrong figure.
      - The model takes the input-shorted noise (output noise over the fold transfer times the pair's gm), so Cin counts once, in the noise gain.
-     - The model's noise against the noise_groups input-shorted figure at the three corners, in the design notes: 8.29 and 8.28, 6.94 and 6.92, 9.34 and 9.32 nV/rtHz at tt, ss_cold and ff_hot, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - The model's noise against the noise_groups input-shorted figure at the three corners, in the design notes: 8.29 and 8.28, 6.94 and 6.92, 9.34 and 9.32 nV/rtHz at tt, ss_cold and ff_hot, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R22
      - The dynamic range does not say its full scale.
      - Unstated definition.
      - Full scale is defined at the input, the sine for 1.0 Vpp out at the band edge (1.0 Vpp in at tt), in the model's comments, the design notes and the datasheet. The bench prints fs_in_vpp and dr_out1m_db, full scale at 1.0 Vpp out at 1 MHz, beside dr_db.
-     - dynamic_range and dynamic_range_lp, at least 72 dB. Met: 74.1 and 74.2 dB at ff_hot, with dr_out1m_db 68.1 dB there in full band, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - dynamic_range and dynamic_range_lp, at least 72 dB. Met: 74.1 and 74.2 dB at ff_hot, with dr_out1m_db 68.1 dB there in full band, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R23
      - make sim took 3.5 minutes, nearly all of it the thirty-period sine on the extracted core, and that run was most of CI's CPU.
      - Slow main job.
      - The sine bench starts its slow pole at rest and measures the last two of five periods (R15).
-     - make sim on a fresh clone: 45.8 s of wall time (commit 4064d6c, the sine unchanged since). .ci/run on a fresh clone of commit a367a7f with an empty HOME: 414 s of wall time and 2003 s of CPU on 8 cores, every configuration SIGNOFF PASS, against 947 s and about 4800 s before.
+     - make sim on a fresh clone: 45.8 s of wall time (commit 4064d6c, the sine unchanged since). .ci/run on a fresh clone of commit a367a7f with an empty HOME: 414 s of wall time and 2003 s of CPU on 8 cores, every configuration SIGNOFF PASS, against 947 s and about 4800 s before. With the modes, their benches and the seeds at sf_hot, .ci/run on a fresh clone of commit 91e78dc with an empty HOME took 1305 s of wall time and 8957 s of CPU, integrator and skews SIGNOFF OPEN with only listed misses, ota_core and schematic SIGNOFF PASS.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -224,17 +224,17 @@ The plan's next section (a tracking common-mode loop, two modes, the drawn macro
      - With vbn at vss the Mc replica's sink is off and vmc floats up, so Mc is off when ena rises and the common-mode loop starts without its zero. vbp also returns from vdd with about 60 pF on 10 uA. The start-up bench begins at 0 V and shows neither.
      - The ena-rising row fails, or the IP rings at every wake-up.
      - vmc is clamped to vss while ena is low, so Mc is fully on. The wake-up bench starts from the off state's own operating point and prints when the outputs, vmc and vbp settle.
-     - wakeup wake_up_us in both bands at every corner (row wake_up, at most 10 us). Met: 7.56 us at ss_cold in lp, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - wakeup wake_up_us in both bands at every corner (row wake_up, at most 10 us). Met: 7.56 us at ss_cold in lp, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R27
      - Switching a parked Cf unit in halves the stored differential, a step of up to 0.25 V that the lossy integrator's own mode removes too slowly for the lp-toggle row.
      - The lp-toggle row fails with the obvious circuit.
      - Rin doubles instead: two res_high_po segments a side, the lp switch (40/0.15) across the one at the virtual ground, the first segment short by the switch's resistance.
-     - toggle toggle_us in both directions (row lp_toggle, at most 10 us), ac ugf_mhz in both bands (rows ugf_typ and lp_ugf). Met: 2.61 us at ff_hot, 1.993 and 0.997 MHz at tt, in the sign-off run of .ci/run on a fresh clone of commit 85988ae. A change from lp to full band moves the common mode by up to 1.3 V for about 1.5 us (design notes, modes).
+     - toggle toggle_us in both directions (row lp_toggle, at most 10 us), ac ugf_mhz in both bands (rows ugf_typ and lp_ugf). Met: 2.61 us at ff_hot, 1.993 and 0.997 MHz at tt, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc. A change from lp to full band moves the common mode by up to 1.3 V for about 1.5 us (design notes, modes).
    * - R28
      - The benches' iref mirror hangs on vdd, so the off-state current reads at least 20 uA whatever the IP does.
      - Wrong figure, the row cannot pass.
      - The mirror has a supply of its own in every bench that reads i(vdd), its current printed beside the IP's, and the datasheet says where the iref current goes when off.
-     - offstate idd_off_ua and iref_supply_ua (rows ena_off_current, at most 1 uA at tt, and ena_off_current_corners, at most 10 uA). Met: 0.021 uA at tt and 0.24 uA at ff_hot, with 20.1 uA in the mirror's supply, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - offstate idd_off_ua and iref_supply_ua (rows ena_off_current, at most 1 uA at tt, and ena_off_current_corners, at most 10 uA). Met: 0.021 uA at tt and 0.24 uA at ff_hot, with 20.1 uA in the mirror's supply, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
 
 Review of the tracking common-mode loop
 ---------------------------------------
@@ -254,22 +254,22 @@ The build of the tracking loop was read as netlists and benches, and two short c
      - loopgain used the negative margin of a loop past -180 deg at its crossover only when no -180 + 360k deg crossing lay above it. The sf_hot balanced record with two poles added at 1 MHz printed +148.3 dB at 192 MHz, where the margin is -9.3 dB.
      - cm_gain_margin wrong exactly for the loops it exists to catch.
      - Where any 0 dB crossing has a negative phase margin, the gain margin is taken at the -180 deg crossing below that crossover, whatever lies above. The lower margin of a conditionally stable loop is printed as gm_low_db.
-     - tests/test_loopgain.py: an unstable three-pole loop whose far poles carry the phase past -540 deg, and the lower margin in both orders. The same record now reads -9.27 dB at 0.82 MHz. The planted fault follower_on_bias_line is caught by cm_gain_margin in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - tests/test_loopgain.py: an unstable three-pole loop whose far poles carry the phase past -540 deg, and the lower margin in both orders. The same record now reads -9.27 dB at 0.82 MHz. The planted fault follower_on_bias_line is caught by cm_gain_margin in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R30
      - The cmg follower in bias is a feedback amplifier whose stability no bench showed.
      - The specification asks each feedback amplifier's stability to be shown.
      - benches/follower.sp steps cmg by 2 mV with bias on and 2 us after ena rises from the off state, and prints the equivalent phase margin, the peaking of cx over cmg and cx less cmg. The loop cannot be broken at xmcd, whose gate is tied to cx (design notes, failure 43).
-     - Rows follower_step_margin and follower_wake_margin at the three corners in both bands and at fs_cold (at least 55 deg). Met: 64.6 deg on and 68.9 deg waking at worst, 66.6 deg at fs_cold, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - Rows follower_step_margin and follower_wake_margin at the three corners in both bands and at fs_cold (at least 55 deg). Met: 64.6 deg on and 68.9 deg waking at worst, 66.6 deg at fs_cold, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R31
      - Nets between the blocks carried no wire load, and the route from the core's cmg to the follower in bias sits on the loop's high-impedance node.
      - A few tenths of a degree where sf_hot kept 2.5 deg.
      - Wire estimates in the integrator until the whole IP is drawn: 50 fF on cmb and vmc, 30 fF on each virtual ground and output.
-     - cmloop at sf_hot (signoff/skews.toml): 57.5 deg and 12.7 dB, and 11.8 dB at sf_cold, in the sign-off run of .ci/run on a fresh clone of commit 85988ae. The estimates also raise the 2 MHz line at tt to 0.490 mV against 0.5 mV (row cm_line_2f).
+     - cmloop at sf_hot (signoff/skews.toml): 57.5 deg and 12.7 dB, and 11.8 dB at sf_cold, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc. The estimates also raise the 2 MHz line at tt to 0.490 mV against 0.5 mV (row cm_line_2f).
    * - R32
      - The replica's offset moves Rc by 7 to 10 percent a sigma, and a forced 2.5 sigma took sf_hot to 55.4 deg. The seeds ran at tt on the sine only.
      - A margin row crossed under mismatch at the binding skew.
      - Rows under the 20 seeds at sf_hot for cmloop and step (signoff/skews.toml) and for the 2 MHz line at tt. The seeds showed that the spread comes mainly from the ratio of the vbn to the vbp currents, which sets the stage-1 mirror's 1 uA, not from the replica. Three attempts in the bias block did not reach 58 deg on the worst seed (design notes, mismatch of the common-mode loop, failure 46).
-     - Open, listed. cm_phase_margin_mismatch 25.9 deg on seed 1 (gain margin 10.9 dB at worst, step margins 71.2 and 66.3 deg), cm_line_2f_mismatch 0.70 mV, in the sign-off run of .ci/run on a fresh clone of commit 85988ae.
+     - Open, listed. cm_phase_margin_mismatch 25.9 deg on seed 1 (gain margin 10.9 dB at worst, step margins 71.2 and 66.3 deg), cm_line_2f_mismatch 0.70 mV, in the sign-off run of .ci/run on a fresh clone of commit 91e78dc.
    * - R33
      - vbnc is a Vgs plus iref times a res_high_po, so the folding nodes follow the resistor, and the NMOS cascodes keep 10.8, 38.0 and 39.6 mV at ff_hot_slow_rc, fs_hot and sf_hot.
      - Three saturation-margin misses at the crossings share one cause.

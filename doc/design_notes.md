@@ -51,7 +51,7 @@ The wake-up bench starts from the off state's operating point and raises ena. Th
 
 In lp, a twin of the PMOS reference (xmp0h) joins xmp0 through a switch in its drain, and every current mirrored from vbp, and through xmp1 from vbn, halves. The PMOS cascode gate's diode keeps its current, so the sources keep the Vsd they have in full band (failure 41). Mc's replica keeps three quarters of its current through two switched twins (failure 42). Rin gains a second segment a side, with the lp switch (nfet 40/0.15, 35 Ohm at tt, 16 to 93 Ohm over corners and skews) across the segment at the virtual ground. The first segment is 67 Ohm short, the switch's 35 Ohm and 32 Ohm that the ac bench asked for beyond it, so the full band reads 1.994 MHz at tt as before. Toggling Rin, and not Cf, changes no capacitor's charge (R27).
 
-At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and 0.45 mA, and the full band 1.993 MHz and 0.74 mA. In the same run (.ci/run on a fresh clone of commit 85988ae; the margins and correction current on the schematic):
+At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and 0.45 mA, and the full band 1.993 MHz and 0.74 mA. In the same run (.ci/run on a fresh clone of commit 91e78dc; the margins and correction current on the schematic):
 
 | figure, lp | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -63,7 +63,7 @@ At tt the low-power band reads 0.997 MHz and 0.39 mA, against 0.9 to 1.1 MHz and
 | correction current | 19.6 uA | 20.8 uA | 19.1 uA |
 | wake-up | 6.85 us | 7.56 us | 6.75 us |
 
-At the six skews and cold corners the common-mode loop keeps 60.2 deg (fs_hot) and 11.7 dB (sf_hot) in lp (`signoff sim signoff/skews.toml cmloop --at lp=1` on this revision), and signoff/skews.toml now holds both loops' margins in lp.
+At the six skews and cold corners the common-mode loop keeps 60.2 deg (fs_hot) and 11.7 dB (sf_hot) in lp, and the differential loop 72.4 deg and 30.8 dB (rows lp_cm_phase_margin to lp_dm_gain_margin of signoff/skews.toml, in the same run).
 
 A toggle of lp with the IP running settles within 2.7 us. Going from lp to full band, the output common mode leaves the reference by up to 1.26 V for about 1.5 us (0.97 to 1.26 V over the corners), because the PMOS currents double ahead of what the common-mode loop can correct. Going into lp it moves by 35 to 54 mV. The lp switches in rcnet are not the cause: a copy of the toggle deck at tt that toggled rcnet alone moved the common mode by 16 mV, and one that toggled bias alone, with the replica's twins held, by 0.99 V. vbn reaches the sinks through the 10 kOhm line filter xrfn and the 45 pF of their gates, about 0.45 us, while vbp moves the PMOS tail and sources directly. When every current doubles, the PMOS side leads by more than the 37 uA that stage 2 can take away, and the outputs rail until vbn catches up. Filtering vbp alike, or bypassing xrfn while the band changes, would shorten it and was not tried. The datasheet asks for lp to be changed while the outputs are not in use.
 
@@ -128,7 +128,7 @@ The loop on the extracted core, worst of balanced and both peaks, from `signoff 
 | tt_cold | 9.9 kOhm | 389 uS | 53 uS | 0.26 | 3.87 | -7.9 dB | 86.4 deg at 2.6 MHz | 15.9 dB at 36 MHz |
 | ff_cold | 8.4 kOhm | 355 uS | 53 uS | 0.22 | 2.99 | -9.4 dB | 82.7 deg at 2.5 MHz | 18.8 dB at 42 MHz |
 
-The least gain margin is 12.0 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg, so 2.0 dB and 2.5 deg are kept for mismatch and a later re-extraction. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew. The shifter bypass and the lower Rc raise the 2 MHz line at tt from 0.35 to 0.48 mV (row cm_line_2f, 0.5 mV), which is what bounds Rc from below at tt. With the wire estimates between the blocks (R31) the same skews keep 11.8 dB (sf_cold) and 57.5 deg (sf_hot), and the line reads 0.490 mV (.ci/run on a fresh clone of commit 85988ae).
+The least gain margin is 12.0 dB (sf_cold) and the least phase margin 57.5 deg (sf_hot), against 10 dB and 55 deg, so 2.0 dB and 2.5 deg are kept for mismatch and a later re-extraction. The differential loop keeps at least 66.8 deg and 29.6 dB at every corner and skew. The shifter bypass and the lower Rc raise the 2 MHz line at tt from 0.35 to 0.48 mV (row cm_line_2f, 0.5 mV), which is what bounds Rc from below at tt. With the wire estimates between the blocks (R31) the same skews keep 11.8 dB (sf_cold) and 57.5 deg (sf_hot), and the line reads 0.490 mV (.ci/run on a fresh clone of commit 91e78dc).
 
 ### Choosing Rc
 
@@ -192,7 +192,7 @@ The vbn family against the vbp family sets the stage-1 mirror's current, the sma
 
 The step bench cannot see this spread. The 2 mV series step puts 83 percent of its final change on cmb within 0.5 ns, through the capacitance between cmb and cmg, so its overshoot carries little of the loop, and cm_step_margin reads 70.8 to 72.0 deg on every seed, the worst loop seed among the best.
 
-Three attempts in the bias block (failure 46) did not reach 58 deg on the worst seed. What is left needs a stage-1 mirror branch that carries more than its present 1 uA at sf_hot, or a loop less sensitive to that current, which is a change to the drawn core.
+In the sign-off run (.ci/run on a fresh clone of commit 91e78dc), with the vbn branch at one iref, the worst seed reads 25.9 deg, a crossover at 1.4 MHz with the -180 deg crossing at 2.8 MHz and 10.9 dB of gain margin, and the next 49.7 deg. The step margins stay at 71.2 deg (cm) and 66.3 deg (dm) on every seed. Three attempts in the bias block (failure 46) did not reach 58 deg on the worst seed. What is left needs a stage-1 mirror branch that carries more than its present 1 uA at sf_hot, or a loop less sensitive to that current, which is a change to the drawn core.
 
 Decks that are rerun outside signoff must be given signoff's .spiceinit (SPICE_USERINIT_DIR, with ngbehavior=hsa). Without it the mismatch draw differs, and one seed read 65.6 deg in place of 48.1.
 
@@ -269,7 +269,7 @@ The model bench (`model/bench.py`, bench model in signoff/integrator.toml) runs 
 
 Two errors had cancelled in full band before the pair's own curve was fitted. Fitted against vg, the pair's compression landed in gm(vd) and was applied in phase with the swing, and the swing-dependent output capacitance was missing. In full band the two nearly cancelled (0.7 to 1.3 dB), and in lp, where the pair at half current compresses more (k3 about -50/V^2 against -31/V^2), the model read 4.7 to 6.9 dB more distortion than the transistors. The pair's curve alone gave -1.0 to -2.2 dB in both bands, and with the output charge added every corner and band agrees within 0.74 dB.
 
-The model against the transistors, from the model bench of the sign-off run named in the datasheet (.ci/run on a fresh clone of commit 85988ae, extracted core):
+The model against the transistors, from the model bench of the sign-off run named in the datasheet (.ci/run on a fresh clone of commit 91e78dc, extracted core):
 
 | corner, band | THD, model and transistors | thd_error_db | phase error, model and transistors | ugf, model | 2 MHz CM line, model and transistors | CM static error, model and transistors | dr_db | dr_out1m_db |
 |---|---|---|---|---|---|---|---|---|
