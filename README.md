@@ -34,7 +34,7 @@ This IP is the first active-RC integrator of a continuous-time delta-sigma ADC i
 
 The drawn core (ota_core) contains the ota and cmfb blocks. The rcnet block contains the input resistors (Rin, two segments a side with the lp switch) and the feedback capacitors (Cf), and the output clamps of the off state. The bias block holds the mode logic for the lines: the off clamps, the half-current twin of the PMOS reference and the twins of Mc's gate replica.
 
-Two pins set the mode. With ena low the IP is off: every bias line is at its off rail, the outputs are held at vss and the IP draws leakage only. With lp high it runs in the low-power half band: Rin doubles to 80 kOhm a side and every bias current halves, for 1.0 MHz and 0.39 mA at tt. The datasheet gives the modes' behaviour, wake-up and toggling included.
+Two pins set the mode. With ena low the IP is off: every bias line is at its off rail, the outputs are held at vss and the IP draws leakage only. With lp high it runs in the low-power half band: Rin doubles to 80 kOhm a side and every bias current halves, for 1.0 MHz and 0.39 mA at tt (rows lp_ugf and lp_supply_current in the results table below). The datasheet gives the modes' behaviour, wake-up and toggling included.
 
 ## Results
 

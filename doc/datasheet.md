@@ -41,7 +41,7 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 - vcmref reaches the DDA through a level shifter whose feed tracks its sink, so the reference can have a high output impedance. The current it delivers is printed by the sine bench at every corner.
 - The output stage is a cascode and its gain falls into a resistive load. The next stage's 40 kOhm a side is counted in the sizing of Rin and Cf (the loaded OTA gain is about 90). A heavier load lowers the unity-gain frequency and raises the THD.
 - Start-up needs no circuit. The outputs settle within 5 mV of the reference within 10 us of the supply ramp at every corner.
-- ena and lp are driven rail to rail from the same supply. Each goes through an inverter inside the IP, so each pin is one gate load.
+- ena and lp are driven rail to rail from the same supply. ena drives one inverter in bias and one in rcnet. lp drives one inverter in each and the gates of two 1/0.15 switches in bias, a few femtofarads in all.
 
 ## Modes
 
@@ -50,6 +50,8 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 | low | either | off | | leakage, 0.02 uA |
 | high | low | full band | 2.0 MHz | 0.74 mA |
 | high | high | low-power half band | 1.0 MHz | 0.39 mA |
+
+The figures of this section come from the sign-off run named above the figures table, whose toggle bench also prints the common-mode excursion (cm_peak_mv, 1.26 V at worst, ff_hot).
 
 With ena low, vbp, vbpc and cmg are pulled to vdd and vbnc, vbn and vmc to vss, so every current source of the IP is off, and both outputs are held at vss. The iref current keeps flowing: it passes through the 10 kOhm filter of the vbnc line into the vbnc clamp, so the pin sits near 0.1 V and the reference source sees no change of load other than that. The reference may be switched off with the IP. vmc at vss leaves Mc fully on, so the common-mode loop has its zero from the first instant of wake-up.
 
@@ -172,9 +174,9 @@ The dynamic range's full scale is defined at the input: the sine that gives 1.0 
 
 ## Known limits
 
-The rows above hold at the three corners of the sign-off, and the loop rows at the six skews and cold corners of signoff/skews.toml. At the crossings of the specification's ranges and the skews (`make crossings`, outside CI) every binding row holds, and so does the vcmref current. These are not met and are listed in signoff/pending:
+The rows above hold at the three corners of the sign-off, and the loop rows at the six skews and cold corners of signoff/skews.toml. At the crossings of the specification's ranges and the skews (`make crossings`, outside CI, on this revision's cells) every binding row holds in full band, and so does the vcmref current. These are not met and are listed in signoff/pending:
 
-- The saturation margin of the NMOS cascodes at the low output peak is 10.8 mV at ff with high passives (85 C, 1.98 V), 38.0 mV at fs and 39.6 mV at sf (85 C, 1.98 V), against 50 mV. The folding nodes sit at iref times a poly resistor, which high passives and heat lift toward the cascodes' drains.
+- The saturation margin of the NMOS cascodes at the low output peak is 10.7 mV at ff with high passives (85 C, 1.98 V), 37.9 mV at fs and 39.6 mV at sf (85 C, 1.98 V), against 50 mV. In the low-power band the same cascodes keep only 1.7, 27.5 and 29.5 mV there, because their Vgs falls at half current while the folding nodes stay put. The folding nodes sit at iref times a poly resistor, which high passives and heat lift toward the cascodes' drains.
 - The DDA tails keep 45.8 mV at the peaks at sf, 1.62 V and -40 C.
 - The 2 MHz line of the output common mode, held to 0.5 mV at tt, reaches 1.54 mV at sf, 1.62 V and -40 C.
 - Under the 20 mismatch seeds at sf (85 C, 1.98 V) the common-mode loop's phase margin falls under 55 deg on the worst seeds, to 25.9 deg on one, and at tt the 2 MHz line of the output common mode exceeds 0.5 mV on several seeds, reaching 0.70 mV. The nominal figures meet both rows. The spread comes from the ratio of the NMOS to the PMOS bias currents, which sets the 1 uA of the loop's stage-1 mirror.
