@@ -128,7 +128,7 @@ The top subcircuit is `integrator`.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| inp, inn | input | differential input, into the Rin resistors |
+| inp, inn | input | differential input, into the Rin resistors, at a 0.6 V common mode |
 | outp, outn | output | differential output at 0.6 V common mode, each swinging 0.35 to 0.85 V (1.0 Vpp differential) |
 | vcmref | input | 0.6 V common-mode reference, draws at most 50 nA (row vcmref_current) |
 | iref | input | 10 uA bias current, pushed into the pin by a source on vdd. The pin sits at Vgs + 0.2 V of an NMOS diode (0.92 V at tt, 1.00 V at ss_cold), which leaves the source at least 0.2 V (0.62 V at ss_cold). With ena low it sits near 0.1 V and the current flows to vss |

@@ -14,7 +14,7 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| inp, inn | input | differential input, into the 40 kOhm input resistors |
+| inp, inn | input | differential input, into the 40 kOhm input resistors, at a 0.6 V common mode |
 | outp, outn | output | differential output at the reference's common mode, 0.35 to 0.85 V each at 1.0 Vpp differential |
 | vcmref | input | 0.6 V common-mode reference. Its level shifter is fed by a mirror that tracks the shifter's sink, so it draws at most 50 nA |
 | iref | input | 10 uA bias current into the pin |
@@ -30,7 +30,7 @@ Both loops keep at least 10 dB of gain margin and 55 deg of phase margin at the 
 | process | tt, ss and ff corners of the PDK, with res and cap at their high and low corners |
 | iref | 10 uA pushed into the pin by a source on vdd. The pin sits at 0.92 V at tt and 1.00 V at ss_cold, which leaves the source 0.62 V at 1.62 V |
 | vcmref | 0.6 V. The benches feed it through 100 Ohm. The pin draws at most 50 nA (row vcmref_current), so a source of 10 kOhm shifts the output common mode by at most 0.5 mV |
-| input source | 500 Ohm a side in every bench |
+| input source | 500 Ohm a side, at a common mode of 0.6 V (the reference's level) in every bench. At 0.9 V the input pair's tail leaves saturation at ss_cold, and the THD and common-mode error rows fail |
 | load | the next integrator: 40 kOhm res_high_po a side to its virtual ground and 2 pF a side |
 | output swing | 1.0 Vpp differential, 0.5 V peak, around 0.6 V |
 
